@@ -8,9 +8,11 @@ import numpy as np
 
 from madstep.measure import pulses
 from madstep.rawfile import read_plot
+from madstep.runlog import RunLogError, numbers
 from madstep.shaper import response
 
 BASELINE = 0.35
+TARGET = 0.025
 # charge in fC, injection time in s, en high; as build/stimulus/tot.inc and the deck place them
 TRAIN = (
     (2, 0.5e-6, True), (5, 1.5e-6, True), (10, 2.5e-6, True), (20, 3.5e-6, True),
@@ -24,6 +26,18 @@ PEAK_V_PER_FC = float(np.max(response(1.0, np.linspace(0, 100e-9, 100001))))
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
+
+    # code that the deck's search chose for 25 mV
+    choice = numbers(run / "run.log", "tot_choice", 2)
+    if len(choice) != 1 or choice[0][0] < 0:
+        raise RunLogError(f"{run / 'run.log'}: expected one chosen code, found {choice}")
+    code, level = choice[0]
+    print(f"tot_code = {int(code)}")
+    print(f"code_threshold_mv = {(level - BASELINE) * 1e3:.3f}")
+    if abs(level - BASELINE - TARGET) > 1e-3:
+        raise SystemExit(f"the search ended {(level - BASELINE - TARGET) * 1e3:+.3f} mV from the "
+                         f"{TARGET * 1e3:.0f} mV threshold, more than one step")
+
     plot = read_plot(run / "tot.raw")
     t, v_out, v_th = plot["time"], plot["v(tot)"], plot["v(xchannel.vth)"]
 

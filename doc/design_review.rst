@@ -82,3 +82,21 @@ bench or row that now covers it, or the pending key where that part comes later.
        measures the threshold that a rising shaper pulse meets.
      - Project rows ``pulse_step`` (``pulse.pulse_step_232_mv`` within 1 +- 0.5 mV) and
        ``pulse_delay`` (at most 6 ns at codes 231, 232 and 252), every corner.
+   * - 10
+     - dac_scan gives a zero error of +3.4 mV and an LSB of 0.983 mV at tt, so code 25
+       sits at 27.9 mV (28.5 mV at slow) while the ToT rows are stated at a 25 mV
+       threshold. The cause is the tap followers' DC loop gain of about 60 (see
+       ``doc/failures.md``).
+     - Moderate
+     - The tot bench finds, by operating points, the code whose threshold is nearest
+       25 mV and runs the pulse train there. Raising the follower gain is margin work,
+       because a longer mirror costs 10 degrees of phase margin.
+     - ``tot`` prints ``tot_code`` and ``code_threshold_mv`` and fails if the chosen code
+       is more than 1 mV from 25 mV. ``dac_scan`` prints ``zero_error_mv`` and ``lsb_mv``.
+   * - 11
+     - ``pulse_step`` is met with 0.045 mV to spare at fast on the schematic, and drawing
+       the sub-string and hold capacitor changes the capacitance of vth.
+     - Moderate
+     - No circuit change. The vth wire is kept short and away from the switch gates in the
+       drawn sub-string.
+     - Rows ``pulse_step`` and ``pulse_delay`` on the extracted DAC, every corner.

@@ -43,3 +43,9 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the stability bench showed loop gain rising above 1 again near 1 GHz.
 - **Cause:** the follower's input pair has picofarads of gate capacitance, so the inverting input is not a high impedance at high frequency and voltage injection alone is not valid there.
 - **Fix:** the bench combines a voltage and a current injection (Middlebrook's general feedback theorem).
+
+## Threshold 3.4 mV high at code 0 and span 1.7 % short
+
+- **Failed:** dac_scan gave a zero error of +3.37 mV and an LSB of 0.983 mV at tt (+3.94 mV and 0.983 mV at slow, +2.83 mV and 0.982 mV at fast), so code 25 sat at 27.9 mV (`signoff sim signoff/madstep.toml dac_scan --corner X --samples 0`, schematic).
+- **Cause:** the tap followers' DC loop gain is only about 60, from gm of 0.63 mS against 10.6 uS of pair and mirror output conductance at 40 uA and L = 2 um. The mirror diode rests at 0.55 V while the output runs from 0.35 to 0.606 V, so the follower offset is (V(d1) - V(out))/A0. That is +3.2 mV at code 0 and -0.9 mV at the top. The pair's body effect is common to both devices and adds less than 0.1 mV. The 20 Ohm reference resistors add 0.08 mV at the bottom and take 0.16 mV off the span.
+- **Fix:** the tot bench now picks the code nearest 25 mV at each corner (22 at tt and slow, 23 at fast). Raising the gain is left as margin work. A mirror with L = 4 um cut the zero error to 2.4 mV at tt in a scratch run but left only 62 degrees of follower phase margin at fast, and a cascoded mirror has no headroom at a 0.35 V output.
