@@ -1,18 +1,29 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 STIMULUS := build/stimulus
 
 TOT_CHARGES := 2,5,10,20,30,40,50,100,100
 TOT_STARTS := 0.5e-6,1.5e-6,2.5e-6,3.5e-6,4.5e-6,5.5e-6,6.5e-6,7.5e-6,8.5e-6
 
-.PHONY: all netlists stimulus test signoff tables clean
+.PHONY: all netlists stimulus layout pictures test signoff crossings tables clean
 
-all: netlists stimulus
+all: netlists stimulus layout
 
 netlists:
 	$(PYTHON) tools/gen_strings.py
 	$(PYTHON) tools/gen_decoders.py
 
 stimulus: $(STIMULUS)/tot.inc $(STIMULUS)/unit.inc
+
+layout:
+	mkdir -p build/gds/units
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
+	$(PYTHON) layout/draw_dac.py
+
+# doc/*.png, from the GDS; the klayout module lives in PYTHON_EXE
+pictures: layout
+	$(PYTHON_EXE) layout/render.py
 
 $(STIMULUS)/tot.inc: madstep/shaper.py Makefile
 	mkdir -p $(STIMULUS)
@@ -24,6 +35,10 @@ test:
 
 signoff: all
 	signoff run signoff/madstep.toml
+
+# Corner crossings, kept out of CI
+crossings: all
+	signoff run crossings/crossings.toml
 
 tables:
 	$(PYTHON) tools/gmid.py

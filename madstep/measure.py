@@ -52,6 +52,24 @@ def inl_lsb(levels):
     return (levels - line) / lsb
 
 
+def inl_between(levels, first, last):
+    """Error of each level in steps against the line from first (level 0) to last (the final level).
+
+    The step is (last - first) / (number of levels - 1). Unlike inl_lsb, the ends
+    are given, so a level set that is straight but short of the ends still shows.
+    """
+    levels = _vector(levels, "levels")
+    if levels.size < 2:
+        raise ValueError("need at least two levels")
+    if not (np.isfinite(first) and np.isfinite(last)):
+        raise ValueError(f"ends {first} and {last} must be finite")
+    step = (last - first) / (levels.size - 1)
+    if step == 0:
+        raise ValueError("first and last are equal, so the step is zero")
+    line = first + step * np.arange(levels.size)
+    return (levels - line) / step
+
+
 def worst(values, mode):
     """(index, value) of the largest ('max'), smallest ('min') or largest-magnitude ('abs') value.
 
@@ -191,3 +209,34 @@ def tot_widths(t, v_out, level, t_from=None, t_to=None):
             raise ValueError(f"pulse width {width} s is not positive (rise {rise}, fall {fall})")
         widths.append(width)
     return np.array(widths)
+
+
+# SETTLING
+
+def settle_time(t, v, start, final, band):
+    """Time from start until v last leaves final +- band, after which it stays inside.
+
+    The exit is interpolated on the band edge. A record that ends outside the
+    band has not settled, which is an error rather than a long time.
+    """
+    t, v = _time_axis(t, v)
+    if not band > 0:
+        raise ValueError(f"band must be positive, not {band}")
+    if not np.isfinite(final):
+        raise ValueError(f"final value {final} is not finite")
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start:.6g} s lies outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+
+    after = t >= start
+    t, v = t[after], v[after]
+    outside = np.abs(v - final) > band
+    if outside[-1]:
+        raise ValueError(f"v is {v[-1] - final:.6g} from {final:.6g} at the end of the record, "
+                         f"outside the band of {band:.6g}")
+    if not outside.any():
+        return 0.0
+
+    i = int(np.nonzero(outside)[0][-1])
+    edge = final + band if v[i] > final else final - band
+    fraction = (edge - v[i]) / (v[i + 1] - v[i])
+    return float(t[i] + fraction * (t[i + 1] - t[i]) - start)

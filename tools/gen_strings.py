@@ -32,9 +32,6 @@ def main_string():
         note_p = " $ balances charge injection of the NMOS" if index == 0 else ""
         lines.append(f"XMN{index} {bus} en{index} {taps[index]} vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 {fet_geometry(1)}{note_n}")
         lines.append(f"XMP{index} {bus} enb{index} {taps[index]} vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 {fet_geometry(1)}{note_p}")
-    lines.append("")
-    lines.append("Cw_even bus_even vss 40f $ estimated bus wire over 17 taps")
-    lines.append("Cw_odd bus_odd vss 40f $ estimated bus wire over 16 taps")
     lines.append(".ends madstep_mainstring")
     return "\n".join(lines) + "\n"
 
@@ -62,7 +59,6 @@ def sub_string():
     lines.append("* HOLD CAPACITOR")
     lines.append("XC0 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF; two units bound the preamp kick on vth")
     lines.append("XC1 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21")
-    lines.append("Cw_vth vth vss 20f $ estimated wire to the preamp")
     lines.append(".ends madstep_substring")
     return "\n".join(lines) + "\n"
 

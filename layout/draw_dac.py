@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+import argparse
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+TAP = (65, 44)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# SWITCH BLOCK HEIGHTS
+Y_PTAP = 1.8
+Y_NMOS = 3.0
+Y_MID = 4.855  # source and drain vias between the two rows
+Y_PMOS = 6.735
+Y_NTAP = 8.035
+Y_TOP = 8.42  # top of the n-well
+BUS_RISE = 0.8  # even bus (or vth) above the vias, odd bus below
+
+UNITS = ["res2p85", "res1p41", "nfet", "pfet", "mim"]
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Sheet:
+    def __init__(self, name, units):
+        self.cell = gdstk.Cell(name)
+        self.units = units
+
+    def box(self, layer, x0, y0, x1, y1):
+        corner0 = (snap(min(x0, x1)), snap(min(y0, y1)))
+        corner1 = (snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.add(gdstk.rectangle(corner0, corner1, layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def place(self, unit, x, y):
+        self.cell.add(gdstk.Reference(self.units[unit], (x, y)))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def mcon(self, x, y):
+        self.square(MCON, x, y, 0.085)
+        self.square(MET1, x, y, 0.145)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.075)
+        self.square(MET1, x, y, 0.16)
+        self.square(MET2, x, y, 0.16)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.1)
+        self.square(MET2, x, y, 0.185)
+        self.square(MET3, x, y, 0.2)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.1)
+        self.square(MET3, x, y, 0.2)
+        self.square(MET4, x, y, 0.2)
+
+    def vline(self, layer, x, y0, y1, width):
+        self.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+    def hline(self, layer, y, x0, x1, width):
+        self.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+    # TAPS AND WELL
+    def tap_strip(self, x0, x1, y, implant):
+        self.box(TAP, x0, y - 0.205, x1, y + 0.205)
+        self.box(LI, x0, y - 0.165, x1, y + 0.165)
+        self.box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+        count = int((x1 - x0 - 0.41) / 0.51) + 1
+        start = snap((x0 + x1) / 2 - (count - 1) * 0.255)
+        for index in range(count):
+            self.square(LICON, start + index * 0.51, y, 0.085)
+
+    def switch_taps(self, x0, x1):
+        self.tap_strip(x0, x1, Y_PTAP, PSDM)
+        self.tap_strip(x0, x1, Y_NTAP, NSDM)
+        self.box(NWELL, x0 - 0.18, Y_PMOS - 0.99, x1 + 0.18, Y_TOP)
+
+    # SWITCHES
+    def switch(self, x, side, bus_y, enable, complement):
+        """One complementary pair; side +1 puts the source on the right."""
+        self.place("nfet", x, Y_NMOS)
+        self.place("pfet", x, Y_PMOS)
+        for sign in (side, -side):
+            self.box(MET1, x + sign * 0.105, Y_NMOS + 0.6, x + sign * 0.335, Y_PMOS - 0.6)
+            self.box(MET1, x + sign * 0.105, Y_MID - 0.16, x + sign * 0.755, Y_MID + 0.16)
+            self.via1(x + sign * 0.755, Y_MID)
+        drain = x - side * 0.755
+        self.vline(MET2, drain, Y_MID, bus_y, 0.3)
+        self.via2(drain, bus_y)
+
+        # gates to the bottom edge
+        self.vline(MET1, x, 0, Y_NMOS - 0.62, 0.2)
+        self.via1(x, Y_PMOS + 0.64)
+        self.vline(MET2, x, 0, Y_PMOS + 0.64, 0.2)
+        self.label(MET1, enable, x, 0.2)
+        self.label(MET2, complement, x, 0.2)
+
+    def dummy_switch(self, x, strap):
+        """A pair held off on its own tap; strap takes vss up to the string dummies."""
+        self.place("nfet", x, Y_NMOS)
+        self.place("pfet", x, Y_PMOS)
+        self.box(MET1, x - 0.335, Y_PMOS - 0.68, x + 0.335, Y_NTAP + 0.145)
+        self.mcon(x, Y_NTAP)
+        self.box(MET1, x - 0.335, Y_NMOS - 1.345, x + 0.335, Y_NMOS + 0.655)
+        self.mcon(x, Y_PTAP)
+        self.box(MET1, x, Y_NMOS - 0.16, strap, Y_NMOS + 0.16)
+        self.via1(strap, Y_NMOS)
+
+    # STRING
+    def head(self, columns, pitch, half_width, head_y, via_x, via_y):
+        """Join the contact heads of one or two segments and drop a via on them."""
+        left = min(min(columns) * pitch - half_width, via_x - 0.16)
+        right = max(max(columns) * pitch + half_width, via_x + 0.16)
+        self.box(MET1, left, head_y[0], right, head_y[1])
+        self.via1(via_x, via_y)
+
+
+def load_units(folder):
+    units = {}
+    for name in UNITS:
+        library = gdstk.read_gds(str(folder / f"madstep_unit_{name}.gds"))
+        units[name] = library.top_level()[0]
+        units[name].filter([(235, 4)])  # the generator's cell boundary clashes once flattened
+    return units
+
+
+# MAIN STRING
+MAIN_PITCH = 4.86  # 2.85 um segments with 2 um gaps; two tap lines fit in each gap
+MAIN_HEAD = (8.125, 10.17)
+MAIN_VIA = 9.15
+ROW_A = 20.35
+ROW_B = 43.21
+
+
+def main_string(units):
+    sheet = Sheet("madstep_mainstring", units)
+    pitch = MAIN_PITCH
+
+    def gap(boundary):
+        return (boundary - 0.5) * pitch
+
+    # A dummy column at each end of each row gives the end segments the same neighbours in etch.
+    for row in (ROW_A, ROW_B):
+        for column in range(-1, 17):
+            sheet.place("res2p85", column * pitch, row)
+
+    # Fold the string: row A holds segments 0..15 left to right and row B segments 16..31 right
+    # to left, so taps k and 32-k share a gap. Under a gradient along the rows the two halves stay
+    # equal, tap 16 stays exact, and the bow of the tap errors is a quarter of one row of 32.
+    taps = []
+    for boundary in range(17):
+        columns = [c for c in (boundary - 1, boundary) if 0 <= c <= 15]
+        end = 1 if boundary % 2 == 0 else -1
+        taps.append((boundary, ROW_A, end, columns, gap(boundary) - 0.46, +1))
+        if boundary < 16:
+            taps.append((32 - boundary, ROW_B, -end, columns, gap(boundary) + 0.46, -1))
+    for tap, row, end, columns, line, side in taps:
+        head = sorted(row + end * h for h in MAIN_HEAD)
+        sheet.head(columns, pitch, 1.405, head, line, row + end * MAIN_VIA)
+        sheet.vline(MET2, line, Y_MID, row + end * MAIN_VIA, 0.3)
+        bus = Y_MID + BUS_RISE if tap % 2 == 0 else Y_MID - BUS_RISE
+        sheet.switch(line - side * 0.755, side, bus, f"en{tap}", f"enb{tap}")
+    sheet.box(MET1, 15 * pitch - 1.405, ROW_A + MAIN_HEAD[0], 15 * pitch + 1.405, ROW_B - MAIN_HEAD[0])
+
+    # The switch row ends in a dummy pair on each side for the same reason, and its vss strap
+    # ties the string dummies.
+    for strap, switch in ((-pitch - 0.3, gap(0) - 0.75 * pitch), (16 * pitch + 0.3, gap(16) + 0.25 * pitch)):
+        sheet.dummy_switch(switch, strap)
+        sheet.vline(MET2, strap, Y_NMOS, ROW_B + MAIN_VIA, 0.3)
+        for row in (ROW_A, ROW_B):
+            for end in (-1, 1):
+                sheet.via1(strap, row + end * MAIN_VIA)
+    left, right = gap(0) - 0.75 * pitch - 0.6, gap(16) + 0.25 * pitch + 0.6
+    sheet.switch_taps(left, right)
+
+    # buses and ports
+    even = [line - side * 1.51 for tap, row, end, columns, line, side in taps if tap % 2 == 0]
+    odd = [line - side * 1.51 for tap, row, end, columns, line, side in taps if tap % 2 == 1]
+    sheet.hline(MET3, Y_MID + BUS_RISE, min(even) - 0.2, max(even) + 0.2, 0.4)
+    sheet.hline(MET3, Y_MID - BUS_RISE, min(odd) - 0.2, max(odd) + 0.2, 0.4)
+    sheet.label(MET3, "bus_even", min(even), Y_MID + BUS_RISE)
+    sheet.label(MET3, "bus_odd", min(odd), Y_MID - BUS_RISE)
+    sheet.label(MET2, "vrefl", gap(0) - 0.46, Y_TOP + 1.0)
+    sheet.label(MET2, "vrefh", gap(0) + 0.46, Y_TOP + 1.0)
+    sheet.label(MET1, "vdd", left + 0.6, Y_PMOS)
+    sheet.label(MET1, "vss", left + 0.6, Y_NMOS)
+    return sheet.cell
+
+
+# SUB-STRING
+SUB_PITCH = 3.0  # 1.41 um segments with 1.6 um gaps for the node line
+SUB_HEAD = (53.615, 55.72)
+SUB_VIA = 54.665
+ROW_SUB = 65.935
+MIM_X = 42.0
+MIM_PITCH = 23.61  # capm plates 1.4 um apart over one merged bottom plate
+
+
+def sub_string(units):
+    sheet = Sheet("madstep_substring", units)
+    pitch = SUB_PITCH
+
+    def gap(boundary):
+        return (boundary - 0.5) * pitch
+
+    # dummy column at each end, as in the main string
+    for column in range(-1, 9):
+        sheet.place("res1p41", column * pitch, ROW_SUB)
+
+    # node k in the gap left of segment k, its switch to the right so the source via sits in the gap
+    for node in range(9):
+        columns = [c for c in (node - 1, node) if 0 <= c <= 7]
+        end = -1 if node % 2 == 0 else 1
+        head = sorted(ROW_SUB + end * h for h in SUB_HEAD)
+        sheet.head(columns, pitch, 0.655, head, gap(node), ROW_SUB + end * SUB_VIA)
+        sheet.vline(MET2, gap(node), Y_MID, ROW_SUB + end * SUB_VIA, 0.3)
+        sheet.switch(gap(node) + 0.755, -1, Y_MID + BUS_RISE, f"ensub{node}", f"ensubb{node}")
+
+    # dummy pair at each end of the switch row
+    for strap, switch in ((-pitch - 0.6, gap(-1) + 0.755), (8 * pitch + 0.6, gap(9) + 0.755)):
+        sheet.dummy_switch(switch, strap)
+        sheet.vline(MET2, strap, Y_NMOS, ROW_SUB + SUB_VIA, 0.3)
+        for end in (-1, 1):
+            sheet.via1(strap, ROW_SUB + end * SUB_VIA)
+    left, right = gap(-1) + 0.755 - 0.6, gap(9) + 0.755 + 0.6
+    sheet.switch_taps(left, right)
+
+    # Hold capacitor: two units stacked in one array, so that both see the same edges, on
+    # one metal 3 bottom plate (vrefl) with the top plates (vth) joined on metal 4.
+    bottom = 11.305
+    for index in range(2):
+        sheet.place("mim", MIM_X, bottom + index * MIM_PITCH)
+    sheet.box(MET4, MIM_X - 11.64, bottom + 10.91, MIM_X + 10.18, bottom + MIM_PITCH - 10.91)
+    sheet.box(MET4, MIM_X + 11.535, bottom + 11.245, MIM_X + 12.015, bottom + MIM_PITCH - 11.245)
+    sheet.box(MET3, MIM_X - 12.035, bottom + 11.305, MIM_X + 12.035, bottom + MIM_PITCH - 11.305)
+
+    # vth stays in the switch channel and enters the lower top plate from the left
+    entry = MIM_X - 13.535  # 1.3 um from the bottom plate and 1.5 um from capm
+    drains = [gap(node) + 1.51 for node in range(9)]
+    sheet.hline(MET3, Y_MID + BUS_RISE, min(drains) - 0.2, entry + 0.2, 0.4)
+    sheet.via3(entry, Y_MID + BUS_RISE)
+    sheet.hline(MET4, Y_MID + BUS_RISE, entry - 0.2, MIM_X - 11.0, 0.4)
+
+    sheet.label(MET3, "vth", min(drains), Y_MID + BUS_RISE)
+    sheet.label(MET3, "vrefl", MIM_X + 11.8, bottom)
+    sheet.label(MET2, "top_even", gap(0), Y_TOP + 1.0)
+    sheet.label(MET2, "top_odd", gap(8), Y_TOP + 1.0)
+    sheet.label(MET1, "vdd", left + 0.6, Y_PMOS)
+    sheet.label(MET1, "vss", left + 0.6, Y_NMOS)
+    return sheet.cell
+
+
+def write(cell, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--units", default="build/gds/units", help="folder of the unit devices")
+    parser.add_argument("--out", default="build/gds", help="folder for the cells")
+    args = parser.parse_args()
+    units = load_units(Path(args.units))
+    for draw in (main_string, sub_string):
+        cell = draw(units)
+        write(cell, Path(args.out) / f"{cell.name}.gds")
+
+
+if __name__ == "__main__":
+    main()

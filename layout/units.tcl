@@ -1,0 +1,22 @@
+proc unit {name device overrides} {
+    load $name -silent
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${device}_defaults] $overrides]
+    sky130::${device}_draw $parameters
+    select top cell
+    gds write build/gds/units/$name.gds
+}
+
+# STRINGS
+unit madstep_unit_res2p85 sky130_fd_pr__res_high_po_2p85 {l 16.3 guard 0}
+unit madstep_unit_res1p41 sky130_fd_pr__res_high_po_1p41 {l 107.34 guard 0}
+
+# SWITCHES
+# No guard rings, since the layout script draws one tap strip along each row of switches.
+unit madstep_unit_nfet sky130_fd_pr__nfet_01v8 {w 1 l 0.15 guard 0 topc 0 botc 1}
+unit madstep_unit_pfet sky130_fd_pr__pfet_01v8 {w 1 l 0.15 guard 0 topc 1 botc 0}
+
+# HOLD CAPACITOR
+unit madstep_unit_mim sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21}
+
+quit -noprompt
