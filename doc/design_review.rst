@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the kit's model
-files and by hand calculation. A second reading of the plan later added case 9.
+files and by hand calculation. A second reading of the plan later added case 9, and a
+reading of the landed first cut added cases 10 and 11.
 Each fault below was found with a concrete failing case. The last column names the
 bench or row that now covers it, or the pending key where that part comes later.
 
@@ -21,8 +22,8 @@ bench or row that now covers it, or the pending key where that part comes later.
      - Serious
      - 8 x 25 kOhm sub-string with 20 uA per follower input device, so Rsub is over
        100 Ro. The remaining 7/4 of the end shift is in the DNL budget.
-     - Rows ``dnl`` and ``dnl_mismatch`` on ``dac_scan``; ``dnl`` on the extracted DAC
-       is pending (``dac_layout``).
+     - Rows ``dnl`` and ``dnl_mismatch`` on ``dac_scan``, with the drawn strings
+       extracted.
    * - 2
      - A pfet_01v8 pair needs 1.15 V of VSG at the slow corner, so at tap 32 the
        follower's common source would need 1.76 V from a 1.62 V supply.
@@ -98,5 +99,6 @@ bench or row that now covers it, or the pending key where that part comes later.
        the sub-string and hold capacitor changes the capacitance of vth.
      - Moderate
      - No circuit change. The vth wire is kept short and away from the switch gates in the
-       drawn sub-string.
-     - Rows ``pulse_step`` and ``pulse_delay`` on the extracted DAC, every corner.
+       drawn sub-string. With the strings extracted, ``pulse_step`` is 0.580 mV at fast.
+     - Rows ``pulse_step`` and ``pulse_delay`` with the drawn strings extracted, every
+       corner.

@@ -30,26 +30,63 @@ The DAC uses leap-frog decoding. Main code M selects taps M and M+1, which sit o
 
 ## Results
 
-All figures are from the schematic (transistors, no layout extracted), from the `signoff run signoff/madstep.toml` of 2026-12-22 at the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named.
+The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23. In that run the main string and the sub-string are extracted from their drawn layouts (Magic, capacitance only), and every other block is simulated from its schematic. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named. signoff reports each row as "met on the schematic", because blocks other than the two strings are not drawn yet.
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| DNL, every corner | 0.5 LSB | 0.136 LSB | fast | met on the schematic; the extracted DAC is pending |
-| DNL, 30 mismatch samples | 0.75 LSB | 0.459 LSB | tt sample 1 | met |
-| Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 1.64 mV | tt | met; stretch missed |
-| Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 4.72 ns | slow | met; stretch missed |
-| Settling to 0.5 LSB | 2 us | 0.957 us | slow | met |
-| Pulses for 5 fC at code 25 | exactly 1 | 1 | every corner | met |
-| ToT monotonic from 5 to 50 fC | yes | yes | every corner | met |
-| ToT span from 5 to 50 fC | 6 ns | 25.2 ns | slow | met |
-| Pulse train correct (9 pulses, the last masked by en) | all | 9 of 9 | every corner | met |
-| Power at tt, 27 C | 1.0 mW | 0.538 mW | tt | met |
-| Follower phase margin | 60 degrees | 72.4 degrees | fast | met |
-| Tail headroom at code 255 (project row) | 100 mV | 152 mV | slow | met |
-| Decoder errors over 256 codes (project row) | 0 | 0 | every corner | met |
-| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.545 mV | fast | met |
-| Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.62 ns | fast | met |
-| Model against transistors | 1 mV | | | pending, no model yet |
+| Row | Limit | Result | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| DNL, every corner | 0.5 LSB | 0.136 LSB | fast | extracted strings | met |
+| DNL, 30 mismatch samples | 0.75 LSB | 0.453 LSB | tt sample 30 | extracted strings | met |
+| Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 1.99 mV | tt | extracted strings | met; stretch missed |
+| Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 4.71 ns | slow | extracted strings | met; stretch missed |
+| Settling to 0.5 LSB | 2 us | 0.993 us | slow | extracted strings | met |
+| Pulses for 5 fC at a 25 mV threshold | exactly 1 | 1 | every corner | extracted strings | met |
+| ToT monotonic from 5 to 50 fC | yes | yes | every corner | extracted strings | met |
+| ToT span from 5 to 50 fC | 6 ns | 22.0 ns | slow | extracted strings | met |
+| Pulse train correct (9 pulses, the last masked by en) | all | 9 of 9 | every corner | extracted strings | met |
+| Power at tt, 27 C | 1.0 mW | 0.538 mW | tt | extracted strings | met |
+| Follower phase margin | 60 degrees | 72.5 degrees | fast | extracted strings | met |
+| Tail headroom at code 255 (project row) | 100 mV | 152 mV | slow | extracted strings | met |
+| Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic | met |
+| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | met |
+| Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.62 ns | fast | extracted strings | met |
+| Model against transistors | 1 mV | | | | pending, no model yet |
+
+The ToT rows run at the code whose threshold lies nearest 25 mV, which the tot bench finds by operating points: code 22 at tt (24.9 mV) and slow (25.5 mV), and code 23 at fast (25.3 mV).
+
+The offset sigma was 1.64 mV in the schematic run of the same bench (`signoff sim signoff/madstep.toml offset --corner tt --schematic --samples 30`, 2026-12-23). The extracted strings hold more devices than their schematics (the dummies), which moves the 30 fixed-seed draws onto other devices. The preamp's share, which is schematic in both runs, went from 1.48 to 1.91 mV sigma while the DAC's share fell from 1.11 to 0.90 mV, so the difference is the draw and not the layout.
+
+### Threshold accuracy
+
+No row binds the absolute threshold, but it sets the code that gives a wanted threshold. The figures are from the same run (dac_scan, extracted strings).
+
+| Corner | Zero error | LSB | Span error |
+|---|---|---|---|
+| tt | +3.37 mV | 0.9828 mV | -1.72 % |
+| slow | +3.94 mV | 0.9830 mV | -1.70 % |
+| fast | +2.83 mV | 0.9822 mV | -1.78 % |
+
+Both come from the tap followers' DC loop gain of about 60, as `doc/failures.md` explains.
+
+### Drawn cells
+
+`layout/draw_dac.py` draws the main string and the sub-string from the kit's unit devices (Magic's device generators, `layout/units.tcl`). Each cell has a configuration of its own with DRC in KLayout and Magic, LVS, capacitance extraction and one bench of the cell alone. The figures come from `signoff run signoff/madstep_mainstring.toml` and `signoff run signoff/madstep_substring.toml` of 2026-12-23, both SIGNOFF PASS, on the extracted cells.
+
+| Cell | Size | Wiring | Row | Limit | Result |
+|---|---|---|---|---|---|
+| madstep_mainstring | 86.2 x 53.6 um (4626 um2) | 275 fF | worst tap error | 0.1 LSB | 0.002 LSB (slow) |
+| madstep_substring | 58.6 x 121.9 um (7138 um2) | 202 fF | worst node error | 0.1 LSB | 0.001 LSB (tt) |
+
+The main string is folded into two rows of 16 segments, so that taps k and 32-k sit together, and every row of segments and switches ends in a dummy. The two MIM units of the hold capacitor share one bottom plate on vrefl.
+
+![main string](doc/madstep_mainstring.png)
+
+![sub-string](doc/madstep_substring.png)
+
+The pictures are rendered from the GDS by `layout/render.py` (`make pictures`).
+
+### Crossings
+
+Each block's shortest bench was also run once at ten crossed corners outside CI (ss and ff against both supply and temperature ends, the passives against the transistors, sf, fs, and ibias at 8 and 12 uA). Every row held, on the schematic. `doc/crossings.md` has the corners and results.
 
 The logic, its flow and the model are not built yet, and their rows stand in `signoff/pending`.
 
@@ -58,20 +95,25 @@ The logic, its flow and the model are not built yet, and their rows stand in `si
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file (cells of the sign-off), and the parents `madstep_dac`, `madstep_comparator` and `madstep_channel` that the benches include |
+| `layout/` | the gdstk script that draws the two strings, the Magic script for its unit devices, and the picture renderer |
 | `benches/` | plain ngspice decks, with their Python post scripts |
 | `madstep/` | shaper stimulus, raw-file reader and the measurements |
 | `tools/` | generators of the string and decoder netlists, and the gm/ID, mismatch and delay tables |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel and the two drawn strings), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossed corners, run outside CI |
 | `tests/` | tests of the Python code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review, design failures |
+| `doc/` | design review, design failures, crossings, layout pictures |
 
 ## Use
 
-The project needs `signoff`, the project's sign-off tool, with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Python needs numpy and pytest (`requirements.txt`).
+The project needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Python needs numpy, pytest and gdstk (`requirements.txt`), and the pictures need the klayout module (`$PYTHON_EXE`).
 
 ```
 make test          # the Python tests
-make signoff       # stimulus, then signoff run signoff/madstep.toml
+make layout        # unit devices from Magic, then the drawn strings in build/gds
+make signoff       # netlists, stimulus and layout, then signoff run signoff/madstep.toml
+make crossings     # the crossed corners, outside CI
+make pictures      # doc/*.png from the GDS
 ```
 
 `make tables` builds the device tables that the sizes in `spice/` come from. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part of the specification that is not built yet.

@@ -49,3 +49,9 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** dac_scan gave a zero error of +3.37 mV and an LSB of 0.983 mV at tt (+3.94 mV and 0.983 mV at slow, +2.83 mV and 0.982 mV at fast), so code 25 sat at 27.9 mV (`signoff sim signoff/madstep.toml dac_scan --corner X --samples 0`, schematic).
 - **Cause:** the tap followers' DC loop gain is only about 60, from gm of 0.63 mS against 10.6 uS of pair and mirror output conductance at 40 uA and L = 2 um. The mirror diode rests at 0.55 V while the output runs from 0.35 to 0.606 V, so the follower offset is (V(d1) - V(out))/A0. That is +3.2 mV at code 0 and -0.9 mV at the top. The pair's body effect is common to both devices and adds less than 0.1 mV. The 20 Ohm reference resistors add 0.08 mV at the bottom and take 0.16 mV off the span.
 - **Fix:** the tot bench now picks the code nearest 25 mV at each corner (22 at tt and slow, 23 at fast). Raising the gain is left as margin work. A mirror with L = 4 um cut the zero error to 2.4 mV at tt in a scratch run but left only 62 degrees of follower phase margin at fast, and a cascoded mirror has no headroom at a 0.35 V output.
+
+## MIM hold capacitor off the DRC rules
+
+- **Failed:** the first drawn sub-string placed the two MIM units on separate bottom plates 1.0 um apart, against 1.2 um between bottom plates (capm.2b). Its vth via3 also sat too near the bottom plate and the capm edge (capm.2b_a, and Magic's capm.11 at 1.34 um). Found with `signoff run` on a scratch configuration of the drawn cells, `--only drc`.
+- **Cause:** each unit from the kit's generator carries its own metal 3 bottom plate, and the script placed them by their capm pitch alone.
+- **Fix:** one merged metal 3 bottom plate under both units, which also ties both to vrefl, and the vth via3 moved to 1.3 um from the plate and 1.5 um from capm.
