@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from madstep.measure import inl_between, settle_time, worst
 from madstep.rawfile import read_plot
-from madstep.runlog import RunLogError, indexed, numbers
+from madstep.runlog import indexed, single
 
 TAPS = 33
 CODES_PER_TAP = 8
@@ -19,10 +19,7 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     log = run / "run.log"
     levels = indexed(log, "tap_level", TAPS)
-    ends = numbers(log, "string_ends", 2)
-    if len(ends) != 1:
-        raise RunLogError(f"{log}: expected one string_ends line, found {len(ends)}")
-    low, high = ends[0]
+    low, high = single(log, "string_ends", 2)
 
     # against the line between the pins, so that a string straight but short of an end still shows
     tap, error = worst(inl_between(levels, low, high) * CODES_PER_TAP, "abs")

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from madstep.measure import worst
+from madstep.measure import settle_time, worst
 from madstep.rawfile import read_plot
 
 LSB = 1e-3
@@ -19,18 +19,16 @@ FINAL = 0.2e-6
 DRIFT = 0.1e-3
 
 
-def settle_time(t, v, edge):
-    inside = (t >= edge) & (t <= edge + WINDOW)
-    t, v = t[inside], v[inside]
-    tail = t >= t[-1] - FINAL
+def step_settle(t, v, edge):
+    """Settling after the code edge, to the level the window ends on."""
+    before_next = t <= edge + WINDOW
+    t, v = t[before_next], v[before_next]
+    tail = (t >= t[-1] - FINAL) & (t >= edge)
     final = float(np.mean(v[tail]))
     drift = float(np.max(v[tail]) - np.min(v[tail]))
     if drift > DRIFT:
         raise SystemExit(f"threshold still moves {drift * 1e3:.3f} mV at {t[-1] * 1e6:.2f} us")
-    outside = np.nonzero(np.abs(v - final) > LSB / 2)[0]
-    if outside.size == 0:
-        return 0.0
-    return float(t[min(outside[-1] + 1, t.size - 1)] - edge)
+    return settle_time(t, v, edge, final, LSB / 2)
 
 
 def main():
@@ -39,7 +37,7 @@ def main():
     t, v = plot["time"], plot["v(xchannel.vth)"]
     times = []
     for name, edge in STEPS:
-        value = settle_time(t, v, edge) * 1e6
+        value = step_settle(t, v, edge) * 1e6
         print(f"settle_{name}_us = {value:.3f}")
         times.append(value)
     print(f"settle_us = {worst(times, 'max')[1]:.3f}")

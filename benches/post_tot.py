@@ -8,7 +8,7 @@ import numpy as np
 
 from madstep.measure import pulses
 from madstep.rawfile import read_plot
-from madstep.runlog import RunLogError, numbers
+from madstep.runlog import RunLogError, single
 from madstep.shaper import response
 
 BASELINE = 0.35
@@ -28,10 +28,9 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
 
     # code that the deck's search chose for 25 mV
-    choice = numbers(run / "run.log", "tot_choice", 2)
-    if len(choice) != 1 or choice[0][0] < 0:
-        raise RunLogError(f"{run / 'run.log'}: expected one chosen code, found {choice}")
-    code, level = choice[0]
+    code, level = single(run / "run.log", "tot_choice", 2)
+    if code < 0:
+        raise RunLogError(f"{run / 'run.log'}: the code search chose no code")
     print(f"tot_code = {int(code)}")
     print(f"code_threshold_mv = {(level - BASELINE) * 1e3:.3f}")
     if abs(level - BASELINE - TARGET) > 1e-3:

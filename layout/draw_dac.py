@@ -30,6 +30,15 @@ Y_NTAP = 8.035
 Y_TOP = 8.42  # top of the n-well
 BUS_RISE = 0.8  # even bus (or vth) above the vias, odd bus below
 
+# CUT STACKS
+# half sizes of the cut and of the metal around it
+VIAS = {
+    "mcon": ((MCON, 0.085), (MET1, 0.145)),
+    "via1": ((VIA1, 0.075), (MET1, 0.16), (MET2, 0.16)),
+    "via2": ((VIA2, 0.1), (MET2, 0.185), (MET3, 0.2)),
+    "via3": ((VIA3, 0.1), (MET3, 0.2), (MET4, 0.2)),
+}
+
 UNITS = ["res2p85", "res1p41", "nfet", "pfet", "mim"]
 
 
@@ -56,24 +65,9 @@ class Sheet:
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
-    def mcon(self, x, y):
-        self.square(MCON, x, y, 0.085)
-        self.square(MET1, x, y, 0.145)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.075)
-        self.square(MET1, x, y, 0.16)
-        self.square(MET2, x, y, 0.16)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.1)
-        self.square(MET2, x, y, 0.185)
-        self.square(MET3, x, y, 0.2)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.1)
-        self.square(MET3, x, y, 0.2)
-        self.square(MET4, x, y, 0.2)
+    def via(self, stack, x, y):
+        for layer, half in VIAS[stack]:
+            self.square(layer, x, y, half)
 
     def vline(self, layer, x, y0, y1, width):
         self.box(layer, x - width / 2, y0, x + width / 2, y1)
@@ -104,14 +98,14 @@ class Sheet:
         for sign in (side, -side):
             self.box(MET1, x + sign * 0.105, Y_NMOS + 0.6, x + sign * 0.335, Y_PMOS - 0.6)
             self.box(MET1, x + sign * 0.105, Y_MID - 0.16, x + sign * 0.755, Y_MID + 0.16)
-            self.via1(x + sign * 0.755, Y_MID)
+            self.via("via1", x + sign * 0.755, Y_MID)
         drain = x - side * 0.755
         self.vline(MET2, drain, Y_MID, bus_y, 0.3)
-        self.via2(drain, bus_y)
+        self.via("via2", drain, bus_y)
 
         # gates to the bottom edge
         self.vline(MET1, x, 0, Y_NMOS - 0.62, 0.2)
-        self.via1(x, Y_PMOS + 0.64)
+        self.via("via1", x, Y_PMOS + 0.64)
         self.vline(MET2, x, 0, Y_PMOS + 0.64, 0.2)
         self.label(MET1, enable, x, 0.2)
         self.label(MET2, complement, x, 0.2)
@@ -121,11 +115,11 @@ class Sheet:
         self.place("nfet", x, Y_NMOS)
         self.place("pfet", x, Y_PMOS)
         self.box(MET1, x - 0.335, Y_PMOS - 0.68, x + 0.335, Y_NTAP + 0.145)
-        self.mcon(x, Y_NTAP)
+        self.via("mcon", x, Y_NTAP)
         self.box(MET1, x - 0.335, Y_NMOS - 1.345, x + 0.335, Y_NMOS + 0.655)
-        self.mcon(x, Y_PTAP)
+        self.via("mcon", x, Y_PTAP)
         self.box(MET1, x, Y_NMOS - 0.16, strap, Y_NMOS + 0.16)
-        self.via1(strap, Y_NMOS)
+        self.via("via1", strap, Y_NMOS)
 
     # STRING
     def head(self, columns, pitch, half_width, head_y, via_x, via_y):
@@ -133,7 +127,7 @@ class Sheet:
         left = min(min(columns) * pitch - half_width, via_x - 0.16)
         right = max(max(columns) * pitch + half_width, via_x + 0.16)
         self.box(MET1, left, head_y[0], right, head_y[1])
-        self.via1(via_x, via_y)
+        self.via("via1", via_x, via_y)
 
 
 def load_units(folder):
@@ -190,7 +184,7 @@ def main_string(units):
         sheet.vline(MET2, strap, Y_NMOS, ROW_B + MAIN_VIA, 0.3)
         for row in (ROW_A, ROW_B):
             for end in (-1, 1):
-                sheet.via1(strap, row + end * MAIN_VIA)
+                sheet.via("via1", strap, row + end * MAIN_VIA)
     left, right = gap(0) - 0.75 * pitch - 0.6, gap(16) + 0.25 * pitch + 0.6
     sheet.switch_taps(left, right)
 
@@ -242,7 +236,7 @@ def sub_string(units):
         sheet.dummy_switch(switch, strap)
         sheet.vline(MET2, strap, Y_NMOS, ROW_SUB + SUB_VIA, 0.3)
         for end in (-1, 1):
-            sheet.via1(strap, ROW_SUB + end * SUB_VIA)
+            sheet.via("via1", strap, ROW_SUB + end * SUB_VIA)
     left, right = gap(-1) + 0.755 - 0.6, gap(9) + 0.755 + 0.6
     sheet.switch_taps(left, right)
 
@@ -259,7 +253,7 @@ def sub_string(units):
     entry = MIM_X - 13.535  # 1.3 um from the bottom plate and 1.5 um from capm
     drains = [gap(node) + 1.51 for node in range(9)]
     sheet.hline(MET3, Y_MID + BUS_RISE, min(drains) - 0.2, entry + 0.2, 0.4)
-    sheet.via3(entry, Y_MID + BUS_RISE)
+    sheet.via("via3", entry, Y_MID + BUS_RISE)
     sheet.hline(MET4, Y_MID + BUS_RISE, entry - 0.2, MIM_X - 11.0, 0.4)
 
     sheet.label(MET3, "vth", min(drains), Y_MID + BUS_RISE)

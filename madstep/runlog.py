@@ -33,6 +33,15 @@ def numbers(path, tag, width):
     return rows
 
 
+
+def single(path, tag, width):
+    """The one row of WIDTH floats under TAG; none, or more than one, is an error."""
+    rows = numbers(path, tag, width)
+    if len(rows) != 1:
+        raise RunLogError(f"{path}: expected one '{tag}' line, found {len(rows)}")
+    return rows[0]
+
+
 def indexed(path, tag, count):
     """Values under TAG keyed by an integer index 0..COUNT-1, each exactly once."""
     values = [None] * count

@@ -1,6 +1,6 @@
 import pytest
 
-from madstep.runlog import RunLogError, indexed, keyed, numbers
+from madstep.runlog import RunLogError, indexed, keyed, numbers, single
 
 
 def write(tmp_path, text):
@@ -49,3 +49,23 @@ def test_keyed_needs_every_key(tmp_path):
     assert keyed(path, "delay_threshold", (230, 25)) == {25: 0.378, 230: 0.579}
     with pytest.raises(RunLogError, match="expected"):
         keyed(path, "delay_threshold", (25, 230, 231))
+
+
+# SINGLE ROW
+
+def test_single_row(tmp_path):
+    log = write(tmp_path, "noise\nstring_ends 0.35 0.606\n")
+    assert single(log, "string_ends", 2) == [0.35, 0.606]
+
+
+@pytest.mark.parametrize("text", ["noise\n", "string_ends 0.35 0.606\nstring_ends 0.35 0.607\n"])
+def test_single_row_absent_or_repeated(tmp_path, text):
+    log = write(tmp_path, text)
+    with pytest.raises(RunLogError):
+        single(log, "string_ends", 2)
+
+
+def test_single_row_garbled(tmp_path):
+    log = write(tmp_path, "string_ends 0.35 high\n")
+    with pytest.raises(RunLogError):
+        single(log, "string_ends", 2)

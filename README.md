@@ -38,7 +38,7 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23. In
 | DNL, 30 mismatch samples | 0.75 LSB | 0.453 LSB | tt sample 30 | extracted strings | met |
 | Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 1.99 mV | tt | extracted strings | met; stretch missed |
 | Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 4.71 ns | slow | extracted strings | met; stretch missed |
-| Settling to 0.5 LSB | 2 us | 0.993 us | slow | extracted strings | met |
+| Settling to 0.5 LSB | 2 us | 0.992 us | slow | extracted strings | met |
 | Pulses for 5 fC at a 25 mV threshold | exactly 1 | 1 | every corner | extracted strings | met |
 | ToT monotonic from 5 to 50 fC | yes | yes | every corner | extracted strings | met |
 | ToT span from 5 to 50 fC | 6 ns | 22.0 ns | slow | extracted strings | met |
