@@ -6,9 +6,9 @@ STIMULUS := build/stimulus
 TOT_CHARGES := 2,5,10,20,30,40,50,100,100
 TOT_STARTS := 0.5e-6,1.5e-6,2.5e-6,3.5e-6,4.5e-6,5.5e-6,6.5e-6,7.5e-6,8.5e-6
 
-.PHONY: all netlists stimulus layout pictures test signoff crossings tables clean
+.PHONY: all netlists stimulus layout model flow pictures test signoff crossings tables clean
 
-all: netlists stimulus layout
+all: netlists stimulus layout model
 
 netlists:
 	$(PYTHON) tools/gen_strings.py
@@ -20,6 +20,16 @@ layout:
 	mkdir -p build/gds/units
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/units.tcl
 	$(PYTHON) layout/draw_dac.py
+
+model: build/model/madstep_channel.osdi
+
+build/model/madstep_channel.osdi: model/madstep_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# The stock OpenROAD flow of the control logic; signoff runs it as the bench flow
+flow:
+	sh flow/run.sh
 
 # doc/*.png, from the GDS; the klayout module lives in PYTHON_EXE
 pictures: layout

@@ -1,0 +1,235 @@
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from madstep.measure import delay, trip_point
+from madstep.rawfile import read_plot
+from madstep.runlog import numbers, single
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "madstep_channel.osdi"
+SOURCE = ROOT / "model" / "madstep_channel.va"
+
+BASELINE = 0.35
+TOP = 0.606
+TAPS = 33
+NODES = 9
+LEVELS = (0.35, 0.606)  # follower and comparator levels, both ends of the range
+LOAD_CURRENT = 1e-6  # follower test current
+OVERDRIVE = 0.02
+# atanh(0.8) * 2: a tanh goes from 10 % to 90 % over this many widths
+TANH_10_90 = 2.1972245773
+# (edge, window start, window end) in s, as model_blocks.sp places them
+DELAY_EDGES = (("rise", 100e-9, 300e-9), ("fall", 300e-9, 500e-9))
+
+PARAMETERS = (
+    [f"tap_error_{tap}" for tap in range(TAPS)]
+    + ["string_resistance",
+       "even_offset", "even_slope", "even_resistance",
+       "odd_offset", "odd_slope", "odd_resistance"]
+    + [f"node_fraction_{node}" for node in range(NODES)]
+    + ["sub_resistance",
+       "comparator_offset", "comparator_slope", "comparator_width",
+       "rise_delay", "fall_delay", "supply_current", "bias_resistance"]
+)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# NGSPICE RUNS
+
+def spiceinit(folder):
+    """The settings of signoff's own runs, with the project root on the source path."""
+    Path(folder, ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def deck(source, target, header, netlist, extra=(), osdi=None):
+    """Copy a committed deck with the kit header, the cells and extra lines after its title.
+
+    The default ibias_current comes ahead of the header and a corner's own after the deck,
+    so that the corner's value is the one in force.
+    """
+    lines = Path(source).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    corner_bias = os.environ.get("SIGNOFF_IBIAS_CURRENT", "")
+    head = [title, ".param ibias_current=10u", f".include {header}", f".include {netlist}", *extra]
+    if osdi is not None:
+        at = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)
+        if at is None:
+            raise ModelError(f"{source}: no .control section to load the model in")
+        body = body[:at + 1] + [f"pre_osdi {osdi}"] + body[at + 1:]
+    end = next((index for index in range(len(body) - 1, -1, -1) if body[index].strip().lower() == ".end"), None)
+    if end is None:
+        raise ModelError(f"{source}: no .end line")
+    tail = [f".param ibias_current={corner_bias}"] if corner_bias else []
+    Path(target).write_text("\n".join(head + body[:end] + tail + body[end:]) + "\n")
+
+
+def ngspice(deck_path, log_path):
+    """Run one deck in batch mode in its own folder; any error line fails the run."""
+    deck_path = Path(deck_path)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed!" in line]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {result.returncode}"
+        raise ModelError(f"ngspice {deck_path.name}: {first} (log {log_path})")
+    return text
+
+
+def compiled_model():
+    if not OSDI.is_file():
+        raise ModelError(f"{OSDI} is missing: run 'make model'")
+    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise ModelError(f"{OSDI} is older than {SOURCE}: run 'make model'")
+    return OSDI
+
+
+# PARAMETERS FROM THE BLOCK RUNS
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def bias_current():
+    """The corner's ibias_current, in A, or the 10 uA of benches/supply.inc."""
+    text = os.environ.get("SIGNOFF_IBIAS_CURRENT", "10u").strip().lower()
+    match = re.fullmatch(r"([-+0-9.e]+?)([fpnumk]?)a?", text)
+    if not match:
+        raise ModelError(f"SIGNOFF_IBIAS_CURRENT '{text}' does not parse")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _main_string(log):
+    rows = numbers(log, "main", 6)
+    if sorted(int(row[0]) for row in rows) != list(range(32)):
+        raise ModelError(f"{log}: main string rows do not cover main codes 0 to 31")
+    errors = [[] for _ in range(TAPS)]
+    resistances = []
+    for main, bus_even, bus_odd, bottom, top, current in rows:
+        main = int(main)
+        odd = main % 2
+        span = top - bottom
+        for tap, level in ((main + odd, bus_even), (main + 1 - odd, bus_odd)):
+            errors[tap].append((level - bottom) / span - tap / 32)
+        resistances.append(span / abs(current))
+    params = {f"tap_error_{tap}": float(np.mean(values)) for tap, values in enumerate(errors)}
+    params["string_resistance"] = float(np.mean(resistances))
+    return params
+
+
+def _followers(log):
+    open_rows = {row[0]: row[1:] for row in numbers(log, "follower", 3)}
+    loaded_rows = {row[0]: row[1:] for row in numbers(log, "follower_loaded", 3)}
+    if sorted(open_rows) != list(LEVELS) or sorted(loaded_rows) != list(LEVELS):
+        raise ModelError(f"{log}: follower rows are not at levels {LEVELS}")
+    params = {}
+    low, high = LEVELS
+    for index, side in enumerate(("even", "odd")):
+        error_low = open_rows[low][index] - low
+        error_high = open_rows[high][index] - high
+        slope = (error_high - error_low) / (high - low)
+        params[f"{side}_offset"] = error_low - slope * (low - BASELINE)
+        params[f"{side}_slope"] = slope
+        drops = [(open_rows[level][index] - loaded_rows[level][index]) / LOAD_CURRENT for level in LEVELS]
+        params[f"{side}_resistance"] = float(np.mean(drops))
+    return params
+
+
+def _sub_string(log):
+    rows = numbers(log, "sub", 5)
+    if sorted(int(row[0]) for row in rows) != list(range(NODES)):
+        raise ModelError(f"{log}: sub-string rows do not cover nodes 0 to 8")
+    params = {}
+    resistances = []
+    for node, vth, even, odd, current in rows:
+        params[f"node_fraction_{int(node)}"] = (vth - even) / (odd - even)
+        resistances.append((odd - even) / abs(current))
+    params["sub_resistance"] = float(np.mean(resistances))
+    return params
+
+
+def _comparator(folder, supply):
+    offsets, widths, rises, falls = [], [], [], []
+    for level in LEVELS:
+        plot = read_plot(Path(folder) / f"comparator_dc_{level}.raw")
+        v_in, v_th, v_out = plot["v(comp_in)"], plot["v(comp_th)"], plot["v(comp_tot)"]
+        trip = trip_point(v_in, v_out, supply / 2, "rise")
+        offsets.append(trip - float(np.interp(trip, v_in, v_th)))
+        lower = trip_point(v_in, v_out, 0.1 * supply, "rise")
+        upper = trip_point(v_in, v_out, 0.9 * supply, "rise")
+        widths.append((upper - lower) / TANH_10_90)
+
+        plot = read_plot(Path(folder) / f"comparator_tran_{level}.raw")
+        t, v_in, v_out = plot["time"], plot["v(comp_in)"], plot["v(comp_tot)"]
+        threshold = float(np.mean(plot["v(comp_th)"]))
+        for edge, start, stop in DELAY_EDGES:
+            value = delay(t, v_in, threshold, v_out, supply / 2, edge, start, stop)
+            (rises if edge == "rise" else falls).append(value)
+    low, high = LEVELS
+    slope = (offsets[1] - offsets[0]) / (high - low)
+    return {
+        "comparator_offset": offsets[0] - slope * (low - BASELINE),
+        "comparator_slope": slope,
+        # The tanh must not be narrower than a DC sweep step can follow.
+        "comparator_width": max(float(np.mean(widths)), 20e-6),
+        "rise_delay": float(np.mean(rises)),
+        "fall_delay": float(np.mean(falls)),
+    }
+
+
+def block_parameters(folder, log):
+    supply, current, bias = single(log, "supply", 3)
+    params = {}
+    params.update(_main_string(log))
+    params.update(_followers(log))
+    params.update(_sub_string(log))
+    params.update(_comparator(folder, supply))
+    params["supply_current"] = abs(current)
+    params["bias_resistance"] = bias / bias_current()
+    missing = [name for name in PARAMETERS if name not in params]
+    bad = [name for name, value in params.items() if not np.isfinite(value)]
+    if missing or bad:
+        raise ModelError(f"parameters missing {missing} or not finite {bad}")
+    return params
+
+
+# MODEL CARDS
+
+def model_card(name, params):
+    lines = [f".model {name} madstep_channel"]
+    lines += [f"+ {key}={params[key]:.10g}" for key in PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+def write_parameters(folder, params):
+    Path(folder, "model_parameters.spice").write_text(model_card("channel_model", params))
+    Path(folder, "model_parameters.json").write_text(json.dumps(params, indent=1) + "\n")
+
+
+def read_parameters(path):
+    params = json.loads(Path(path).read_text())
+    missing = [name for name in PARAMETERS if name not in params]
+    if missing:
+        raise ModelError(f"{path}: parameters missing {missing}")
+    return params
+
+
+# TRIP POINTS
+
+def trip_pair(path, supply):
+    """The input trip points of the channel and of the model in one compare sweep."""
+    plot = read_plot(path)
+    channel = trip_point(plot["v(in)"], plot["v(tot)"], supply / 2, "rise")
+    model = trip_point(plot["v(in_model)"], plot["v(tot_model)"], supply / 2, "rise")
+    return channel, model
