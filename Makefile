@@ -6,7 +6,8 @@ STIMULUS := build/stimulus
 TOT_CHARGES := 2,5,10,20,30,40,50,100,100
 TOT_STARTS := 0.5e-6,1.5e-6,2.5e-6,3.5e-6,4.5e-6,5.5e-6,6.5e-6,7.5e-6,8.5e-6
 
-.PHONY: all netlists stimulus layout model flow pictures test signoff crossings tables clean
+.PHONY: all netlists stimulus layout model flow pictures test signoff crossings tables clean \
+	model-runs model-samples model-records model-plots
 
 all: netlists stimulus layout model
 
@@ -26,6 +27,20 @@ model: build/model/madstep_channel.osdi
 build/model/madstep_channel.osdi: model/madstep_channel.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# Model records outside CI (doc/model.md): the model bench at each corner and over 30 mismatch
+# samples, then the scans, ToT curves and offset draws from its parameters, then the plots
+model-runs: all
+	signoff sim signoff/madstep.toml model --corner tt,slow,fast -j 2 --out build/model-runs
+
+model-samples: all
+	signoff sim signoff/madstep.toml model --corner tt --samples 30 -j 3 --out build/model-samples
+
+model-records: model
+	$(PYTHON) tools/model_records.py all -j 3
+
+model-plots:
+	$(PYTHON) tools/plots.py
 
 # The stock OpenROAD flow of the control logic; signoff runs it as the bench flow
 flow:

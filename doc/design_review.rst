@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the kit's model
 files and by hand calculation. A second reading of the plan later added case 9, and a
-reading of the landed first cut added cases 10 and 11.
+reading of the landed first cut added cases 10 and 11, and building the control logic
+added case 12.
 Each fault below was found with a concrete failing case. The last column names the
 bench or row that now covers it, or the pending key where that part comes later.
 
@@ -63,14 +64,15 @@ bench or row that now covers it, or the pending key where that part comes later.
        comparison never exercises the odd follower or the sub-string.
      - Moderate
      - The model bench also compares codes 124 and 132, held to 1 mV in a project row.
-     - Pending (``model``).
+     - Project row ``model_odd_codes`` (``model.threshold_error_odd_mv``), every corner.
    * - 8
      - A reset to code 255 does not silence the channel, because any hit above 32 fC
        fires before the first load.
      - Moderate
      - An ``en`` input that holds ``tot`` low, reset low in the code register.
-     - The ``tot`` bench's last pulse (100 fC with en low) in ``correct_fraction``; the
-       reset test is pending (``logic``).
+     - The ``tot`` bench's last pulse (100 fC with en low) in ``correct_fraction``, and
+       the reset test of ``madstep_ctrl`` (row ``logic_reset``), which also checks code 255
+       and en low after reset.
    * - 9
      - At code 231 a pulse from the baseline lifts the preamp's common source by about
        200 mV before the crossing, which couples into vth through 22 kOhm and 2.7 pF and
@@ -102,3 +104,14 @@ bench or row that now covers it, or the pending key where that part comes later.
        drawn sub-string. With the strings extracted, ``pulse_step`` is 0.580 mV at fast.
      - Rows ``pulse_step`` and ``pulse_delay`` with the drawn strings extracted, every
        corner.
+   * - 12
+     - ``madstep_ctrl`` resets asynchronously. A reset released at any time can fall
+       inside the registers' removal window and leave some bits at 255 and others at the
+       loaded code. Before repair the flow found a removal miss of 0.176 ns at the fast
+       corner.
+     - Moderate
+     - ``rst_n`` must be released synchronously to ``clk`` (the datasheet's port table says
+       so), and the SDC times it with recovery and removal checks like any other input.
+       The flow's hold repair added a buffer on ``rst_n``.
+     - Row ``flow_hold``, which takes the worst hold and removal slack at the slow and
+       fast corners (0.139 ns hold and 0.320 ns removal after routing).

@@ -11,6 +11,7 @@ madstep is the programmable-threshold time-over-threshold discriminator of one d
  in (1 kOhm shaper output) -> preamp (lvt PMOS pair, clamped first stage, second stage) -> output stage -> tot
  vth ---------------------> preamp threshold input                         en -----------^
  ibias (10 uA) -> bias -> vbp to both followers and both preamp stages
+ clk, rst_n, load, code_in, en_in -> madstep_ctrl (sky130_fd_sc_hd) -> code[7:0], en
 ```
 
 The DAC uses leap-frog decoding. Main code M selects taps M and M+1, which sit on different buses, so a major step keeps the shared tap on its follower and moves only the other one. The sub code selects node S for even M and node 8-S for odd M. With follower offsets a and b every step is 1 mV +- (a-b)/8, the major ones included.
@@ -30,7 +31,7 @@ The DAC uses leap-frog decoding. Main code M selects taps M and M+1, which sit o
 
 ## Results
 
-The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23. In that run the main string and the sub-string are extracted from their drawn layouts (Magic, capacitance only), and every other block is simulated from its schematic. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named. signoff reports each row as "met on the schematic", because blocks other than the two strings are not drawn yet.
+The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, except the model and logic rows, whose runs are named under their headings. In that run the main string and the sub-string are extracted from their drawn layouts (Magic, capacitance only), and every other block is simulated from its schematic. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named. signoff reports each row as "met on the schematic", because blocks other than the two strings are not drawn yet.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -49,7 +50,13 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23. In
 | Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic | met |
 | Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | met |
 | Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.62 ns | fast | extracted strings | met |
-| Model against transistors | 1 mV | | | | pending, no model yet |
+| Model against transistors, codes 32, 128, 224 | 1 mV | 0.220 mV | fast | model and extracted strings | met |
+| Model against transistors, codes 124, 132 (project row) | 1 mV | 0.220 mV | fast | model and extracted strings | met |
+| Logic testbench mismatches, 256 codes | 0 | 0 | | RTL | met |
+| Unknown outputs after reset | 0 | 0 | | RTL | met |
+| Routing and electrical violations of the logic | 0 | 0 | | routed logic | met |
+| Setup slack at ss and ff with a 5 % derate | 0 ns | 5.709 ns | slow | routed logic | met |
+| Hold slack at ss and ff with a 5 % derate | 0 ns | 0.139 ns | fast | routed logic | met |
 
 The ToT rows run at the code whose threshold lies nearest 25 mV, which the tot bench finds by operating points: code 22 at tt (24.9 mV) and slow (25.5 mV), and code 23 at fast (25.3 mV).
 
@@ -88,32 +95,44 @@ The pictures are rendered from the GDS by `layout/render.py` (`make pictures`).
 
 Each block's shortest bench was also run once at ten crossed corners outside CI (ss and ff against both supply and temperature ends, the passives against the transistors, sf, fs, and ibias at 8 and 12 uA). Every row held, on the schematic. `doc/crossings.md` has the corners and results.
 
-The logic, its flow and the model are not built yet, and their rows stand in `signoff/pending`.
+### Model
+
+`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 124 and 132. The model rows above come from `signoff sim signoff/madstep.toml model --corner C` for tt, slow and fast (2026-12-23), with the strings extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 2.01 to 2.11 mV over all codes (2.11 mV at code 128, against 1.99 mV from the transistors), and a worst DNL of 0.673 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
+
+### Control logic
+
+`rtl/madstep_ctrl.sv` holds the code and `en` and decodes the code as the channel's decoders do. It resets to code 255 with `en` low. `tests/logic/` holds its Icarus testbench, which loads all 256 codes with both `en` values against a table written apart from the RTL, and its reset test. `flow/` takes it through the stock OpenROAD flow on sky130hd (`make flow`) and times it at the ss and ff corners with a 5 % derate. The logic rows above come from `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow` (2026-12-23).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf block a file (cells of the sign-off), and the parents `madstep_dac`, `madstep_comparator` and `madstep_channel` that the benches include |
+| `rtl/` | the control logic `madstep_ctrl` |
+| `model/` | the Verilog-A model of the channel |
+| `flow/` | the stock OpenROAD flow of the control logic, its SDC and its report |
 | `layout/` | the gdstk script that draws the two strings, the Magic script for its unit devices, and the picture renderer |
 | `benches/` | plain ngspice decks, with their Python post scripts |
 | `madstep/` | shaper stimulus, raw-file reader and the measurements |
 | `tools/` | generators of the string and decoder netlists, and the gm/ID, mismatch and delay tables |
 | `signoff/` | the sign-off configurations (the channel and the two drawn strings), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners, run outside CI |
-| `tests/` | tests of the Python code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings, layout pictures |
+| `tests/` | tests of the Python code, their inputs in `tests/cases/`, the logic's testbench in `tests/logic/`, and planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, crossings, model records, plots and layout pictures |
 
 ## Use
 
-The project needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Python needs numpy, pytest and gdstk (`requirements.txt`), and the pictures need the klayout module (`$PYTHON_EXE`).
+The project needs `signoff`, the project's sign-off tool, with ngspice 45, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Python needs numpy, pytest, gdstk and matplotlib (`requirements.txt`), and the layout pictures need the klayout module (`$PYTHON_EXE`).
 
 ```
 make test          # the Python tests
 make layout        # unit devices from Magic, then the drawn strings in build/gds
 make signoff       # netlists, stimulus and layout, then signoff run signoff/madstep.toml
+make model         # the Verilog-A model, compiled into build/model
+make flow          # the stock OpenROAD flow of the control logic, by hand
 make crossings     # the crossed corners, outside CI
-make pictures      # doc/*.png from the GDS
+make model-runs model-samples model-records model-plots   # the model records of doc/model.md, outside CI
+make pictures      # layout pictures from the GDS
 ```
 
 `make tables` builds the device tables that the sizes in `spice/` come from. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names each part of the specification that is not built yet.

@@ -1,0 +1,139 @@
+# madstep datasheet
+
+madstep is the discriminator of one drift-tube readout channel, in SKY130 at 1.8 V. It compares the shaper output with a programmable threshold and gives a time-over-threshold pulse, `tot`, whose rising edge carries the arrival time and whose width carries the charge. The threshold comes from an 8-bit two-stage resistor-string DAC whose bottom is the shaper baseline, so code N sets a threshold close to N mV above the baseline.
+
+## Design
+
+The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 2 pF of MIM to vrefl.
+
+This leap-frog decoding keeps the shared tap on its follower at a major step and moves only the other follower. With follower offsets a (even) and b (odd), every step is 1 mV +- (a-b)/8, the major steps included, so the follower mismatch enters the DNL divided by eight. The sub-string draws about 40 nA from the upper follower into the lower one, and the followers' output resistance turns it into a small error that follows the orientation, so the major steps carry about 7/4 of it. The sub-string is 100 times the followers' output resistance to keep that term near 0.1 LSB.
+
+The comparator is a preamp and an output stage. The preamp has a pfet_01v8_lvt pair (100 uA tail) with the threshold on the diode side of its NMOS mirror, a 12 kOhm clamp from the first-stage node to the diode, and an NMOS common-source second stage (20 uA). It has no compensation. A tapered inverter chain follows, with the last stage gated by `en`, so `tot` stays low while `en` is low. One bias block turns the 10 uA reference into the PMOS bias of the followers and both preamp stages.
+
+The threshold code is held by `madstep_ctrl`, a small standard-cell block in sky130_fd_sc_hd.
+
+```
+ vrefh --+ main string 32 x 2 kOhm      even taps -> bus_even -> follower --+
+         | 33 complementary switches                                      |  sub-string 8 x 25 kOhm
+ vrefl --+ (= shaper baseline)          odd taps  -> bus_odd  -> follower --+  9 node switches --> vth (2 pF to vrefl)
+ code[7:3] -> decode_main -> 33 tap enables
+ code[3:0] -> decode_sub  -> 9 node enables (orientation follows code[3])
+ in (1 kOhm shaper output) -> preamp (lvt PMOS pair, clamped first stage, second stage) -> output stage -> tot
+ vth ---------------------> preamp threshold input                         en -----------^
+ ibias (10 uA) -> bias -> vbp to both followers and both preamp stages
+ clk, rst_n, load, code_in, en_in -> madstep_ctrl -> code[7:0], en
+```
+
+## Ports
+
+### madstep_channel
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply |
+| ibias | input | 10 uA into the pin | reference current |
+| vrefl | input | 0.35 V | string bottom, the shaper baseline |
+| vrefh | input | 0.606 V | string top, vrefl + 256 mV |
+| in | input | vrefl + 8 mV/fC pulse | shaper output, through its own 1 kOhm |
+| code0 to code7 | input | CMOS, static | threshold, 1 mV per LSB above vrefl |
+| en | input | CMOS | low holds tot low |
+| tot | output | CMOS | high while in is above the threshold and en is high |
+
+### madstep_ctrl
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz clock |
+| rst_n | input | asynchronous reset, active low, released synchronously to clk |
+| load | input | on a rising clk edge, code_in and en_in are stored |
+| code_in[7:0], en_in | input | new threshold code and enable |
+| code[7:0], en | output | stored code and enable, to the channel's code0 to code7 and en |
+| tap_en[32:0], tap_en_n[32:0] | output | tap enables of the stored code and their complements |
+| sub_en[8:0], sub_en_n[8:0] | output | sub-string node enables and their complements |
+
+Reset sets code 255 with en low, so the channel wakes up masked and its threshold at the top of the range until the first load. The decoded outputs follow the same leap-frog rule as the channel's own decoders (`madstep_decode_main` and `madstep_decode_sub`), and both are checked against the same table of taps and nodes.
+
+## Electrical characteristics
+
+The conditions are the three corners of the sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch figures are from 30 fixed-seed samples at tt. The worst corner is given. The source says whether a figure comes from the model, from the schematic or from the extracted layout. "Extracted strings" means that the main string and the sub-string are extracted from their drawn layout (Magic, capacitance only) and every other block is simulated from its schematic.
+
+Runs:
+
+- A: `signoff run signoff/madstep.toml`, 2026-12-23.
+- B: `signoff sim signoff/madstep.toml model --corner C`, for C in tt, slow and fast, 2026-12-23.
+- C: `signoff run signoff/madstep_mainstring.toml` and `signoff run signoff/madstep_substring.toml`, 2026-12-23.
+- D: `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow`, 2026-12-23.
+- E: the model records of `doc/model.md` (`make model-runs model-samples model-records`, 2026-12-23), with the model's parameters from the block runs of the model bench at each corner and over 30 mismatch samples at tt.
+
+| Parameter | Conditions | Limit | Value | Worst at | Source | Run |
+|---|---|---|---|---|---|---|
+| DNL | all 256 codes | 0.5 LSB | 0.136 LSB | fast | extracted strings | A |
+| DNL, mismatch | all 256 codes, 30 samples | 0.75 LSB | 0.453 LSB | tt sample 30 | extracted strings | A |
+| Threshold offset sigma, untrimmed | code 128, 30 samples | 3 mV (1.5 mV stretch) | 1.99 mV | tt | extracted strings | A |
+| Propagation delay | 20 mV overdrive, codes 25 and 230 | 6 ns (3 ns stretch) | 4.71 ns | slow | extracted strings | A |
+| Delay of a pulse from the baseline | 20 mV overdrive peak, codes 231, 232, 252 | 6 ns | 4.62 ns | fast | extracted strings | A |
+| Threshold settling | to 0.5 LSB, steps 4 to 252, 252 to 4, 127 to 128, 128 to 127 | 2 us | 0.992 us | slow | extracted strings | A |
+| Output pulses for 5 fC | threshold nearest 25 mV | exactly 1 | 1 | every corner | extracted strings | A |
+| ToT span | 5 to 50 fC | 6 ns | 22.0 ns | slow | extracted strings | A |
+| ToT at 5 fC and 50 fC | threshold nearest 25 mV, tt | | 25.5 ns and 48.1 ns | | extracted strings | A |
+| Pulse train correct | 9 pulses, the last masked by en | all | 9 of 9 | every corner | extracted strings | A |
+| Power | tt, 27 C, idle | 1.0 mW | 0.538 mW | tt | extracted strings | A |
+| Follower phase margin | real load | 60 degrees | 72.5 degrees | fast | extracted strings | A |
+| Tail headroom | code 255, 20 mV over the threshold | 100 mV | 152 mV | slow | extracted strings | A |
+| Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | A |
+| Main string tap error | every tap | 0.1 LSB | 0.002 LSB | slow | extracted layout | C |
+| Sub-string node error | every node | 0.1 LSB | 0.001 LSB | tt | extracted layout | C |
+| Model against transistors | codes 32, 128, 224 | 1 mV | 0.220 mV | fast | model and extracted strings | B |
+| Model against transistors | codes 124, 132 | 1 mV | 0.220 mV | fast | model and extracted strings | B |
+| Offset sigma, every code | 4000 parameter sets drawn with the spreads of 30 samples | | 2.01 to 2.11 mV | code 192 | model | E |
+| Offset sigma at code 128 | same draws | 3 mV | 2.11 mV | | model | E |
+| DNL, drawn parameter sets | 4000 sets | 0.75 LSB | 0.673 LSB worst, 99 % under 0.497 LSB | | model | E |
+| Logic testbench mismatches | all 256 codes, both en values | 0 | 0 | | RTL | D |
+| Unknown outputs after reset | Icarus | 0 | 0 | | RTL | D |
+| Routing and electrical violations | sky130hd stock flow | 0 | 0 | | routed logic | D |
+| Setup slack | 50 MHz, ss and ff with a 5 % derate | 0 ns | 5.709 ns | slow | routed logic | D |
+| Hold slack | 50 MHz, ss and ff with a 5 % derate | 0 ns | 0.139 ns | fast | routed logic | D |
+
+## Threshold zero and span errors
+
+The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop gain is about 60, and their mirror diode rests near 0.55 V while their output runs from 0.35 to 0.606 V, so each follower adds an error that is linear in its level. That gives a zero error of a few mV and an LSB about 1.7 % short of 1 mV. The figures are from run A (dac_scan, extracted strings).
+
+| Corner | Zero error | LSB | Span error |
+|---|---|---|---|
+| tt | +3.37 mV | 0.9828 mV | -1.72 % |
+| slow | +3.94 mV | 0.9830 mV | -1.70 % |
+| fast | +2.83 mV | 0.9822 mV | -1.78 % |
+
+A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.15 to 1.65 mV over the corners (run B, comparator alone).
+
+## Curves
+
+DNL against code, from the model at each corner, with the transistor scan where a run exists:
+
+![DNL against code](model_dnl.png)
+
+ToT against charge from 5 to 100 fC, from the model at each corner, with the transistor train of run A. The model's widths are 0.5 to 2.5 ns short, because its fixed delays come from a 20 mV step while the slow trailing edge of a shaper pulse delays the transistor channel's fall by up to 1.3 ns more than its rise (`doc/model.md`).
+
+![ToT against charge](model_tot.png)
+
+Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 2.11 mV against 1.99 mV from the 30 transistor samples of run A, within the scatter of a 30-sample sigma.
+
+![Offset sigma against code](model_offset.png)
+
+The drawn main string and sub-string:
+
+![main string](madstep_mainstring.png)
+
+![sub-string](madstep_substring.png)
+
+The plots are made by `tools/plots.py` from the runs in `doc/model.md`, and the layout pictures by `layout/render.py`.
+
+## Changes from the 65 nm design
+
+madstep carries the discriminator of "A 65 nm CMOS four-channel readout ASIC for ATLAS Muon Drift Tubes: 5–100 fC detection, 15 ns peaking time, and 8 mV/fC sensitivity" to SKY130. That design (section 2.3) sets the threshold differentially with two independent 8-bit main-string and sub-string DACs, and compares with a two-stage uncompensated amplifier followed by an inverter chain. We keep the comparator's structure and change the following.
+
+- **Supply of 1.8 V in place of 1.2 V.** SKY130's core devices are 1.8 V devices, and the extra headroom is what lets the PMOS pairs work near the baseline.
+- **One DAC from the shaper baseline.** The 65 nm design AC-couples the shaper to the discriminator and programs the threshold as the difference of two DACs around a common mode (section 2.3). We take the string's bottom from the shaper baseline, so one DAC sets the threshold directly. This halves the strings and removes the common-mode error between two DACs.
+- **res_high_po strings.** They are the kit's best-matched high-value resistor. The main segments are 2.85 um wide and the sub segments 1.41 um wide, which holds the string's share of the offset near 0.1 mV.
+- **PMOS-input tap followers and preamp.** The threshold range of 0.35 to 0.606 V lies below an NMOS pair's input range at 1.62 V, and a standard PMOS pair needs about 1.15 V of source-gate voltage at the slow corner, which leaves no room for its tail. Both the followers and the preamp therefore use pfet_01v8_lvt pairs, whose larger mismatch coefficient sets their gate areas.
+- **Leap-frog decoding with follower buffers.** The tap buffers let the sub-string hang between two low-impedance ends, and leap-frog decoding keeps their offsets out of the major steps.
