@@ -34,10 +34,10 @@ model-runs: all
 	signoff sim signoff/madstep.toml model --corner tt,slow,fast -j 2 --out build/model-runs
 
 model-samples: all
-	signoff sim signoff/madstep.toml model --corner tt --samples 30 -j 3 --out build/model-samples
+	signoff sim signoff/madstep.toml model --corner tt --samples 30 -j 4 --out build/model-samples
 
 model-records: model
-	$(PYTHON) tools/model_records.py all -j 3
+	$(PYTHON) tools/model_records.py all -j 4
 
 model-plots:
 	$(PYTHON) tools/plots.py

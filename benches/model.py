@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from madstep.model import (ROOT, ModelError, block_parameters, compiled_model, deck, ngspice,
-                           spiceinit, trip_pair, write_parameters)
+                           spiceinit, trip, write_parameters)
 from madstep.runlog import RunLogError, numbers
 
 CODES = (32, 128, 224)
@@ -25,25 +25,30 @@ def main():
     spiceinit(folder)
 
     # BLOCKS ALONE
-    deck(ROOT / "benches/model_blocks.sp", folder / "blocks.sp", header, netlist)
-    ngspice(folder / "blocks.sp", folder / "blocks.log")
-    params = block_parameters(folder, folder / "blocks.log")
+    for name in ("strings", "amplifiers"):
+        deck(ROOT / f"benches/model_{name}.sp", folder / f"{name}.sp", header, netlist)
+        ngspice(folder / f"{name}.sp", folder / f"{name}.log")
+    params = block_parameters(folder, folder / "strings.log", folder / "amplifiers.log")
     write_parameters(folder, params)
     for name in ("even_offset", "odd_offset", "comparator_offset"):
         print(f"model_{name}_mv = {params[name] * 1e3:.4f}")
     print(f"model_rise_delay_ns = {params['rise_delay'] * 1e9:.3f}")
     print(f"model_fall_delay_ns = {params['fall_delay'] * 1e9:.3f}")
 
-    # MODEL AGAINST TRANSISTORS
-    deck(ROOT / "benches/model_compare.sp", folder / "compare.sp", header, netlist,
+    # MODEL AND TRANSISTORS
+    deck(ROOT / "benches/model_trips.sp", folder / "trips.sp", header, netlist,
          [".include model_parameters.spice"], osdi)
+    ngspice(folder / "trips.sp", folder / "trips.log")
+    deck(ROOT / "benches/model_compare.sp", folder / "compare.sp", header, netlist)
     ngspice(folder / "compare.sp", folder / "compare.log")
+
     coarse = {int(code): value for code, value in numbers(folder / "compare.log", "compare_coarse", 2)}
     errors = {}
     for code in CODES + ODD_CODES:
         if coarse.get(code, -1) <= 0:
-            raise ModelError(f"code {code}: the channel does not trip within 16 mV of the model")
-        channel, model = trip_pair(folder / f"compare_{code}.raw", supply)
+            raise ModelError(f"code {code}: the channel does not trip within 30 mV of its vth")
+        channel = trip(folder / f"compare_{code}.raw", supply)
+        model = trip(folder / f"model_{code}.raw", supply)
         errors[code] = (model - channel) * 1e3
         print(f"threshold_{code}_mv = {(channel - 0.35) * 1e3:.4f}")
         print(f"model_error_{code}_mv = {errors[code]:.4f}")

@@ -23,7 +23,7 @@ LOAD_CURRENT = 1e-6  # follower test current
 OVERDRIVE = 0.02
 # atanh(0.8) * 2: a tanh goes from 10 % to 90 % over this many widths
 TANH_10_90 = 2.1972245773
-# (edge, window start, window end) in s, as model_blocks.sp places them
+# (edge, window start, window end) in s, as model_amplifiers.sp places them
 DELAY_EDGES = (("rise", 100e-9, 300e-9), ("fall", 300e-9, 500e-9))
 
 PARAMETERS = (
@@ -116,12 +116,11 @@ def _main_string(log):
         raise ModelError(f"{log}: main string rows do not cover main codes 0 to 31")
     errors = [[] for _ in range(TAPS)]
     resistances = []
-    for main, bus_even, bus_odd, bottom, top, current in rows:
+    for main, bus_even, bus_odd, span, _, current in rows:
         main = int(main)
         odd = main % 2
-        span = top - bottom
         for tap, level in ((main + odd, bus_even), (main + 1 - odd, bus_odd)):
-            errors[tap].append((level - bottom) / span - tap / 32)
+            errors[tap].append(level / span - tap / 32)
         resistances.append(span / abs(current))
     params = {f"tap_error_{tap}": float(np.mean(values)) for tap, values in enumerate(errors)}
     params["string_resistance"] = float(np.mean(resistances))
@@ -136,8 +135,8 @@ def _followers(log):
     params = {}
     low, high = LEVELS
     for index, side in enumerate(("even", "odd")):
-        error_low = open_rows[low][index] - low
-        error_high = open_rows[high][index] - high
+        error_low = open_rows[low][index]
+        error_high = open_rows[high][index]
         slope = (error_high - error_low) / (high - low)
         params[f"{side}_offset"] = error_low - slope * (low - BASELINE)
         params[f"{side}_slope"] = slope
@@ -147,21 +146,24 @@ def _followers(log):
 
 
 def _sub_string(log):
-    rows = numbers(log, "sub", 5)
+    rows = numbers(log, "sub", 4)
     if sorted(int(row[0]) for row in rows) != list(range(NODES)):
         raise ModelError(f"{log}: sub-string rows do not cover nodes 0 to 8")
     params = {}
     resistances = []
-    for node, vth, even, odd, current in rows:
-        params[f"node_fraction_{int(node)}"] = (vth - even) / (odd - even)
-        resistances.append((odd - even) / abs(current))
+    for node, rise, span, current in rows:
+        params[f"node_fraction_{int(node)}"] = rise / span
+        resistances.append(span / abs(current))
     params["sub_resistance"] = float(np.mean(resistances))
     return params
 
 
-def _comparator(folder, supply):
+def _comparator(folder, log, supply):
+    coarse = {row[0]: row[1] for row in numbers(log, "comparator_coarse", 2)}
     offsets, widths, rises, falls = [], [], [], []
     for level in LEVELS:
+        if coarse.get(level, -1) <= 0:
+            raise ModelError(f"{log}: the comparator does not trip within 10 mV of {level} V")
         plot = read_plot(Path(folder) / f"comparator_dc_{level}.raw")
         v_in, v_th, v_out = plot["v(comp_in)"], plot["v(comp_th)"], plot["v(comp_tot)"]
         trip = trip_point(v_in, v_out, supply / 2, "rise")
@@ -188,13 +190,13 @@ def _comparator(folder, supply):
     }
 
 
-def block_parameters(folder, log):
-    supply, current, bias = single(log, "supply", 3)
+def block_parameters(folder, strings_log, amplifiers_log):
+    supply, current, bias = single(amplifiers_log, "supply", 3)
     params = {}
-    params.update(_main_string(log))
-    params.update(_followers(log))
-    params.update(_sub_string(log))
-    params.update(_comparator(folder, supply))
+    params.update(_main_string(strings_log))
+    params.update(_followers(amplifiers_log))
+    params.update(_sub_string(strings_log))
+    params.update(_comparator(folder, amplifiers_log, supply))
     params["supply_current"] = abs(current)
     params["bias_resistance"] = bias / bias_current()
     missing = [name for name in PARAMETERS if name not in params]
@@ -227,9 +229,7 @@ def read_parameters(path):
 
 # TRIP POINTS
 
-def trip_pair(path, supply):
-    """The input trip points of the channel and of the model in one compare sweep."""
+def trip(path, supply):
+    """The input trip point of one fine sweep, where tot rises through half the supply."""
     plot = read_plot(path)
-    channel = trip_point(plot["v(in)"], plot["v(tot)"], supply / 2, "rise")
-    model = trip_point(plot["v(in_model)"], plot["v(tot_model)"], supply / 2, "rise")
-    return channel, model
+    return trip_point(plot["v(in)"], plot["v(tot)"], supply / 2, "rise")

@@ -77,12 +77,14 @@ def tot():
         rows = table(f"tot_{corner}.csv")
         charges = column(rows, "charge_fc")
         code = summary.get(corner, {}).get("code")
+        transistor_code = summary.get(corner, {}).get("transistor_code")
         label = f"model {corner}" + (f" (code {code})" if code is not None else "")
         axis.plot(charges, column(rows, "model_tot_ns"), color=COLOURS[corner], marker=".", label=label)
         x, y = points(charges, column(rows, "transistor_tot_ns"))
         if y:
             axis.plot(x, y, color=COLOURS[corner], marker="s", linestyle="none", fillstyle="none",
-                      label=f"transistors {corner}")
+                      label=f"transistors {corner}"
+                      + (f" (code {transistor_code})" if transistor_code is not None else ""))
     axis.set_xlabel("charge (fC)")
     axis.set_ylabel("ToT (ns)")
     axis.set_xlim(0, 105)
@@ -106,7 +108,8 @@ def offset():
     axis.set_xlabel("code")
     axis.set_ylabel("offset sigma (mV)")
     axis.set_xlim(0, 255)
-    axis.set_ylim(bottom=0)
+    highest = max(column(rows, "offset_sigma_mv") + ([transistor] if transistor is not None else []))
+    axis.set_ylim(0, 1.2 * highest)
     axis.grid(alpha=0.3)
     axis.legend(fontsize="small", loc="lower right")
     save(figure, "model_offset.png")

@@ -1,12 +1,9 @@
-madstep model blocks: main string, followers, sub-string and comparator, each alone
-* Each block is driven by its own sources, as the model sees it. The bench command adds
-* the kit header, the cell netlists and ibias_current ahead of this deck.
-.include spice/madstep_comparator.spice
+madstep model strings: main string and sub-string alone, each with its decoder
+* The bench command adds the kit header, the cell netlists and ibias_current ahead of this deck.
+* Levels are echoed against their references, so that six digits reach 1 nV.
 
-* SUPPLY AND BIAS
+* SUPPLY
 Vdd vdd 0 {vdd}
-Ibias vdd ibias {ibias_current}
-Xbias vdd 0 ibias vbp madstep_bias
 
 * MAIN STRING WITH ITS DECODER
 * The buses are left open, as the follower gates leave them.
@@ -33,15 +30,6 @@ Xmain vdd 0 refh_main refl_main bus_even bus_odd
 + enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 enb16 enb17 enb18 enb19 enb20 enb21 enb22 enb23 enb24 enb25 enb26 enb27 enb28 enb29 enb30 enb31 enb32
 + madstep_mainstring
 
-* TAP FOLLOWERS
-* Iload_* sink a test current for the closed-loop output resistance.
-Vfollow_even follow_even_in 0 0.35
-Vfollow_odd follow_odd_in 0 0.35
-Xfollow_even vdd 0 vbp follow_even_in follow_even follow_even madstep_ota5t
-Xfollow_odd vdd 0 vbp follow_odd_in follow_odd follow_odd madstep_ota5t
-Iload_even follow_even 0 0
-Iload_odd follow_odd 0 0
-
 * SUB-STRING WITH ITS DECODER
 Vsub_even sub_even 0 0.35
 Vsub_odd sub_odd 0 0.358
@@ -63,27 +51,14 @@ Xsub vdd 0 sub_refl sub_even sub_odd sub_vth
 + ensubb0 ensubb1 ensubb2 ensubb3 ensubb4 ensubb5 ensubb6 ensubb7 ensubb8
 + madstep_substring
 
-* COMPARATOR
-* The threshold comes through 25 kOhm, the sub-string's middle source resistance, and the
-* sub-string's 2 pF holds it, so the input pair's kick is as large as in the channel.
-Vcomp_th comp_th_src 0 0.35
-Rcomp_th comp_th_src comp_th 25k
-Ccomp_th comp_th 0 2p
-Vcomp_in comp_in_src 0 dc 0.3 PWL(0 0.3 1u 0.3)
-Rcomp_in comp_in_src comp_in 1k
-Vcomp_en comp_en_src 0 {vdd}
-Rcomp_en comp_en_src comp_en 1k
-Xcomparator vdd 0 vbp comp_in comp_th comp_en comp_tot madstep_comparator
-Xload comp_tot 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
-
 .control
 set num_threads=1
 op
 let supply = v(vdd)
 set supply = $&supply
-echo "supply $&supply $&i(vdd) $&v(ibias)"
 
 * MAIN STRING, ONE MAIN CODE AT A TIME
+* Fields: main code, both buses and the top, each less the bottom, then the bottom and the current.
 set main = 0
 repeat 32
   set rest = $main
@@ -97,31 +72,18 @@ repeat 32
     set bit = $&next
   end
   op
-  echo "main $main $&v(bus_even) $&v(bus_odd) $&v(refl_main) $&v(refh_main) $&i(vrefh_main)"
+  let even = v(bus_even) - v(refl_main)
+  let odd = v(bus_odd) - v(refl_main)
+  let span = v(refh_main) - v(refl_main)
+  echo "main $main $&even $&odd $&span $&v(refl_main) $&i(vrefh_main)"
   destroy all
   let next = $main + 1
   set main = $&next
 end
 
-* FOLLOWERS AT BOTH ENDS OF THE RANGE, OPEN AND WITH 1 UA DRAWN
-foreach level 0.35 0.606
-  alter vfollow_even dc = $level
-  alter vfollow_odd dc = $level
-  alter iload_even dc = 0
-  alter iload_odd dc = 0
-  op
-  echo "follower $level $&v(follow_even) $&v(follow_odd)"
-  alter iload_even dc = 1u
-  alter iload_odd dc = 1u
-  op
-  echo "follower_loaded $level $&v(follow_even) $&v(follow_odd)"
-  destroy all
-end
-alter iload_even dc = 0
-alter iload_odd dc = 0
-
 * SUB-STRING NODES 0 TO 8
 * Node k is sub code k with code3 low; node 8 is sub code 0 with code3 high.
+* Fields: node, vth less the even end, the odd end less the even end, the current.
 set node = 0
 repeat 9
   if $node < 8
@@ -143,32 +105,12 @@ repeat 9
   end
   alter vs3 dc = $&upper
   op
-  echo "sub $node $&v(sub_vth) $&v(sub_even) $&v(sub_odd) $&i(vsub_even)"
+  let rise = v(sub_vth) - v(sub_even)
+  let span = v(sub_odd) - v(sub_even)
+  echo "sub $node $&rise $&span $&i(vsub_even)"
   destroy all
   let next = $node + 1
   set node = $&next
-end
-
-* COMPARATOR TRIP POINTS AT BOTH ENDS OF THE RANGE
-foreach level 0.35 0.606
-  alter vcomp_th dc = $level
-  let low = $level - 0.005
-  let high = $level + 0.005
-  dc vcomp_in $&low $&high 0.0001
-  write comparator_dc_{$level}.raw v(comp_in) v(comp_th) v(comp_tot)
-  destroy all
-end
-
-* COMPARATOR DELAY, 20 MV OVERDRIVE
-* From 20 mV under the threshold to 20 mV over it and back, with 0.5 ns edges.
-foreach level 0.35 0.606
-  alter vcomp_th dc = $level
-  let low = $level - 0.02
-  let high = $level + 0.02
-  alter @vcomp_in[pwl] = [ 0 $&low 100n $&low 100.5n $&high 300n $&high 300.5n $&low 500n $&low ]
-  tran 0.2n 500n
-  write comparator_tran_{$level}.raw v(comp_in) v(comp_th) v(comp_tot)
-  destroy all
 end
 .endc
 .end

@@ -50,8 +50,8 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, ex
 | Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic | met |
 | Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | met |
 | Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.62 ns | fast | extracted strings | met |
-| Model against transistors, codes 32, 128, 224 | 1 mV | 0.220 mV | fast | model and extracted strings | met |
-| Model against transistors, codes 124, 132 (project row) | 1 mV | 0.220 mV | fast | model and extracted strings | met |
+| Model against transistors, codes 32, 128, 224 | 1 mV | 0.201 mV | fast | model and extracted strings | met |
+| Model against transistors, codes 124, 132 (project row) | 1 mV | 0.193 mV | fast | model and extracted strings | met |
 | Logic testbench mismatches, 256 codes | 0 | 0 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | met |
 | Routing and electrical violations of the logic | 0 | 0 | | routed logic | met |
@@ -97,7 +97,7 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 ### Model
 
-`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 124 and 132. The model rows above come from `signoff sim signoff/madstep.toml model --corner C` for tt, slow and fast (2026-12-23), with the strings extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 2.01 to 2.11 mV over all codes (2.11 mV at code 128, against 1.99 mV from the transistors), and a worst DNL of 0.673 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
+`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 124 and 132. The model rows above come from `signoff sim signoff/madstep.toml model --corner tt,slow,fast` (2026-12-23, `make model-runs`), with the strings extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 1.79 to 1.90 mV over all codes (1.90 mV at code 128, against 1.99 mV from the transistors), and a worst DNL of 0.691 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
 
 ### Control logic
 

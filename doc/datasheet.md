@@ -60,7 +60,7 @@ The conditions are the three corners of the sign-off: tt (1.8 V, 27 C), slow (ss
 Runs:
 
 - A: `signoff run signoff/madstep.toml`, 2026-12-23.
-- B: `signoff sim signoff/madstep.toml model --corner C`, for C in tt, slow and fast, 2026-12-23.
+- B: `signoff sim signoff/madstep.toml model --corner tt,slow,fast` (`make model-runs`), 2026-12-23.
 - C: `signoff run signoff/madstep_mainstring.toml` and `signoff run signoff/madstep_substring.toml`, 2026-12-23.
 - D: `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow`, 2026-12-23.
 - E: the model records of `doc/model.md` (`make model-runs model-samples model-records`, 2026-12-23), with the model's parameters from the block runs of the model bench at each corner and over 30 mismatch samples at tt.
@@ -83,11 +83,11 @@ Runs:
 | Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | A |
 | Main string tap error | every tap | 0.1 LSB | 0.002 LSB | slow | extracted layout | C |
 | Sub-string node error | every node | 0.1 LSB | 0.001 LSB | tt | extracted layout | C |
-| Model against transistors | codes 32, 128, 224 | 1 mV | 0.220 mV | fast | model and extracted strings | B |
-| Model against transistors | codes 124, 132 | 1 mV | 0.220 mV | fast | model and extracted strings | B |
-| Offset sigma, every code | 4000 parameter sets drawn with the spreads of 30 samples | | 2.01 to 2.11 mV | code 192 | model | E |
-| Offset sigma at code 128 | same draws | 3 mV | 2.11 mV | | model | E |
-| DNL, drawn parameter sets | 4000 sets | 0.75 LSB | 0.673 LSB worst, 99 % under 0.497 LSB | | model | E |
+| Model against transistors | codes 32, 128, 224 | 1 mV | 0.201 mV | fast | model and extracted strings | B |
+| Model against transistors | codes 124, 132 | 1 mV | 0.193 mV | fast | model and extracted strings | B |
+| Offset sigma, every code | 4000 parameter sets drawn with the spreads of 30 samples | | 1.79 to 1.90 mV | code 192 | model | E |
+| Offset sigma at code 128 | same draws | 3 mV | 1.90 mV | | model | E |
+| DNL, drawn parameter sets | 4000 sets | 0.75 LSB | 0.691 LSB worst, 99 % under 0.510 LSB | | model | E |
 | Logic testbench mismatches | all 256 codes, both en values | 0 | 0 | | RTL | D |
 | Unknown outputs after reset | Icarus | 0 | 0 | | RTL | D |
 | Routing and electrical violations | sky130hd stock flow | 0 | 0 | | routed logic | D |
@@ -104,7 +104,7 @@ The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop ga
 | slow | +3.94 mV | 0.9830 mV | -1.70 % |
 | fast | +2.83 mV | 0.9822 mV | -1.78 % |
 
-A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.15 to 1.65 mV over the corners (run B, comparator alone).
+A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.12 to 1.63 mV over the corners (run B, comparator alone at vrefl).
 
 ## Curves
 
@@ -116,7 +116,7 @@ ToT against charge from 5 to 100 fC, from the model at each corner, with the tra
 
 ![ToT against charge](model_tot.png)
 
-Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 2.11 mV against 1.99 mV from the 30 transistor samples of run A, within the scatter of a 30-sample sigma.
+Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 1.90 mV against 1.99 mV from the 30 transistor samples of run A, within the scatter of a 30-sample sigma.
 
 ![Offset sigma against code](model_offset.png)
 

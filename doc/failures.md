@@ -55,3 +55,15 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the first drawn sub-string placed the two MIM units on separate bottom plates 1.0 um apart, against 1.2 um between bottom plates (capm.2b). Its vth via3 also sat too near the bottom plate and the capm edge (capm.2b_a, and Magic's capm.11 at 1.34 um). Found with `signoff run` on a scratch configuration of the drawn cells, `--only drc`.
 - **Cause:** each unit from the kit's generator carries its own metal 3 bottom plate, and the script placed them by their capm pitch alone.
 - **Fix:** one merged metal 3 bottom plate under both units, which also ties both to vrefl, and the vth via3 moved to 1.3 um from the plate and 1.5 um from capm.
+
+## Model ToT short by up to 2.5 ns
+
+- **Failed:** the model's ToT fell 0.5 to 2.5 ns short of the transistor channel at every charge and corner, worst at fast and 10 fC (`make model-records`, `doc/model.md`).
+- **Cause:** the model's rise and fall delays are fixed, taken from 20 mV steps with 0.5 ns edges, where the comparator falls 0.5 to 0.6 ns faster than it rises. Behind a shaper pulse the slow trailing edge builds its overdrive slowly, and the transistor channel falls 0.5 to 1.3 ns later than it rises at 20 to 50 fC.
+- **Fix:** none yet. Delays fitted to shaper pulses, or a delay that follows the input slope, would close most of the gap. No row binds the model's ToT.
+
+## Model against transistors over mismatch samples
+
+- **Failed:** over 30 mismatch samples at tt the model bench gave threshold errors of 0.11 to 3.70 mV, 11 of them over 1 mV (`make model-samples`).
+- **Cause:** the blocks alone in `benches/model_strings.sp` and `benches/model_amplifiers.sp` and the channel in `benches/model_compare.sp` are different device instances, so within one sample they carry different mismatch draws. The error at code 128 has a sigma of 1.04 mV, close to the 1.19 mV of two independent draws of one follower's offset.
+- **Fix:** none needed for the rows, which compare at the corners without mismatch. The samples serve only as the spreads of the parameter sweep, for which independent draws are what is wanted.
