@@ -20,7 +20,6 @@ TAPS = 33
 NODES = 9
 LEVELS = (0.35, 0.606)  # follower and comparator levels, both ends of the range
 LOAD_CURRENT = 1e-6  # follower test current
-OVERDRIVE = 0.02
 # atanh(0.8) * 2: a tanh goes from 10 % to 90 % over this many widths
 TANH_10_90 = 2.1972245773
 # (edge, window start, window end) in s, as model_amplifiers.sp places them
@@ -73,15 +72,22 @@ def deck(source, target, header, netlist, extra=(), osdi=None):
     Path(target).write_text("\n".join(head + body[:end] + tail + body[end:]) + "\n")
 
 
+# A search's own measure may miss its window. The deck then echoes its sentinel, which the
+# caller checks, so these two lines are not run errors.
+SEARCH_MISS = re.compile(r"\s*(Error: measure\s+\w+\s+when\(WHEN\) : out of interval"
+                         r"|meas dc \w+ when .* failed!)\s*$")
+
+
 def ngspice(deck_path, log_path):
-    """Run one deck in batch mode in its own folder; any error line fails the run."""
+    """Run one deck in batch mode in its own folder; any other error line fails the run."""
     deck_path = Path(deck_path)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
     errors = [line for line in text.splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed!" in line]
+              if (re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "failed!" in line)
+              and not SEARCH_MISS.match(line)]
     if result.returncode != 0 or errors:
         first = errors[0] if errors else f"exit status {result.returncode}"
         raise ModelError(f"ngspice {deck_path.name}: {first} (log {log_path})")

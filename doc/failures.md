@@ -67,3 +67,9 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** over 30 mismatch samples at tt the model bench gave threshold errors of 0.11 to 3.70 mV, 11 of them over 1 mV (`make model-samples`).
 - **Cause:** the blocks alone in `benches/model_strings.sp` and `benches/model_amplifiers.sp` and the channel in `benches/model_compare.sp` are different device instances, so within one sample they carry different mismatch draws. The error at code 128 has a sigma of 1.04 mV, close to the 1.19 mV of two independent draws of one follower's offset.
 - **Fix:** none needed for the rows, which compare at the corners without mismatch. The samples serve only as the spreads of the parameter sweep, for which independent draws are what is wanted.
+
+## Model bench too slow and too coarse
+
+- **Failed:** the first model bench took 3.5 to 4.5 minutes a corner. Its planted fault reran the three corners one after another, and CI took 28 min 31 s on 8 cores against the aim of 30. It also read the comparator's trip to 0.1 mV and echoed levels to six digits.
+- **Cause:** one deck held every block, so each point of the comparator's sweeps and transients also solved both strings and their decoders. The model shared the channel's deck and widened its sweeps. The comparator goes rail to rail within one 0.1 mV step.
+- **Fix:** four short decks (strings, amplifiers, model trips, channel trips), a coarse sweep centred on the channel's own vth with a 20 uV fine sweep, and a 2 uV sweep around the comparator's trip, with levels echoed against their references. A corner takes about 70 s, and CI took 19 min 58 s.
