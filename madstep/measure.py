@@ -240,3 +240,31 @@ def settle_time(t, v, start, final, band):
     edge = final + band if v[i] > final else final - band
     fraction = (edge - v[i]) / (v[i + 1] - v[i])
     return float(t[i] + fraction * (t[i + 1] - t[i]) - start)
+
+
+# SUPPLY REJECTION
+
+def input_referred(frequency, ripple, signal, at):
+    """|ripple / signal| at each frequency in at, interpolated on log-log axes.
+
+    ripple and signal are complex responses at one node to a unit ripple source
+    and to a unit input, so the ratio is the input that the ripple stands for.
+    """
+    frequency = _vector(np.real(frequency), "frequency")
+    ripple = np.asarray(ripple, dtype=complex)
+    signal = np.asarray(signal, dtype=complex)
+    if ripple.shape != frequency.shape or signal.shape != frequency.shape:
+        raise ValueError(f"frequency has {frequency.size} points, ripple {ripple.size}, signal {signal.size}")
+    if not (np.all(np.isfinite(ripple)) and np.all(np.isfinite(signal))):
+        raise ValueError("ripple or signal holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("frequency must be positive and rise")
+    if np.any(signal == 0):
+        raise ValueError("signal response is zero at some frequency")
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < frequency[0]) or np.any(at > frequency[-1]):
+        raise ValueError(f"{at} lies outside the sweep ({frequency[0]:.6g} to {frequency[-1]:.6g} Hz)")
+    ratio = np.abs(ripple / signal)
+    if np.any(ratio == 0):
+        raise ValueError("ripple response is zero at some frequency")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(ratio)))

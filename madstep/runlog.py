@@ -57,13 +57,16 @@ def indexed(path, tag, count):
     return values
 
 
-def keyed(path, tag, keys):
-    """One value under TAG for each integer key in KEYS, and for no other."""
+def keyed(path, tag, keys, width=2):
+    """One value under TAG for each integer key in KEYS, and for no other.
+
+    With a width over 2 each key carries the list of the width - 1 values after it.
+    """
     values = {}
-    for key, value in numbers(path, tag, 2):
+    for key, *rest in numbers(path, tag, width):
         if key != int(key) or int(key) in values:
             raise RunLogError(f"{path}: '{tag}' key {key} is not a whole number or appears twice")
-        values[int(key)] = value
+        values[int(key)] = rest[0] if width == 2 else rest
     if sorted(values) != sorted(keys):
         raise RunLogError(f"{path}: '{tag}' has keys {sorted(values)}, expected {sorted(keys)}")
     return values

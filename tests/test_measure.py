@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from madstep import shaper
-from madstep.measure import (crossings, delay, dnl_lsb, inl_lsb, pulses, tot_widths,
+from madstep.measure import (crossings, delay, dnl_lsb, inl_lsb, input_referred, pulses, tot_widths,
                              trip_point, worst)
 
 # DNL AND INL
@@ -237,3 +237,45 @@ def test_tot_of_the_shaper_pulse():
         widths[charge] = tot_widths(t, v, level)[0]
         assert widths[charge] == pytest.approx((above[-1] - above[0]) * step, abs=2 * step)
     assert widths[50] - widths[5] > 6e-9
+
+
+# SUPPLY REJECTION
+
+def first_order(frequency, gain, corner):
+    return gain / (1 + 1j * frequency / corner)
+
+
+def test_input_referred_ratio_of_known_responses():
+    frequency = np.logspace(5, 8, 61)
+    signal = first_order(frequency, 200.0, 20e6)
+    ripple = first_order(frequency, 20.0, 2e6)
+    at = np.array([1e6, 1e7, 5e7])
+    expected = np.abs(first_order(at, 20.0, 2e6) / first_order(at, 200.0, 20e6))
+    assert np.allclose(input_referred(frequency, ripple, signal, at), expected, rtol=2e-3)
+
+
+def test_input_referred_catches_swapped_sources():
+    frequency = np.logspace(5, 8, 61)
+    signal = np.full(frequency.size, 100.0 + 0j)
+    ripple = np.full(frequency.size, 50.0 + 0j)
+    assert input_referred(frequency, ripple, signal, [1e7])[0] == pytest.approx(0.5)
+    assert input_referred(frequency, signal, ripple, [1e7])[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("at", [5e4, 2e8])
+def test_input_referred_refuses_outside_the_sweep(at):
+    frequency = np.logspace(5, 8, 61)
+    with pytest.raises(ValueError, match="outside"):
+        input_referred(frequency, np.ones(61), np.ones(61), [at])
+
+
+def test_input_referred_refuses_bad_input():
+    frequency = np.logspace(5, 8, 61)
+    with pytest.raises(ValueError):
+        input_referred(frequency, np.ones(60), np.ones(61), [1e6])
+    with pytest.raises(ValueError, match="zero"):
+        input_referred(frequency, np.ones(61), np.zeros(61), [1e6])
+    with pytest.raises(ValueError, match="NaN"):
+        input_referred(frequency, np.full(61, np.nan), np.ones(61), [1e6])
+    with pytest.raises(ValueError, match="rise"):
+        input_referred(frequency[::-1], np.ones(61), np.ones(61), [1e6])

@@ -51,6 +51,13 @@ def test_keyed_needs_every_key(tmp_path):
         keyed(path, "delay_threshold", (25, 230, 231))
 
 
+def test_keyed_with_several_values(tmp_path):
+    path = write(tmp_path, "supply_trip 132 0.4836 1.17E-05\nsupply_trip 128 0.4797 4.33E-05\n")
+    assert keyed(path, "supply_trip", (128, 132), 3) == {128: [0.4797, 4.33e-5], 132: [0.4836, 1.17e-5]}
+    with pytest.raises(RunLogError, match="fields"):
+        keyed(path, "supply_trip", (128, 132))
+
+
 # SINGLE ROW
 
 def test_single_row(tmp_path):
