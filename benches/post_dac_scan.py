@@ -9,6 +9,7 @@ from madstep.runlog import numbers, indexed
 
 CODES = 256
 BASELINE = 0.35
+IDEAL_LSB = 1e-3
 
 
 def main():
@@ -22,7 +23,9 @@ def main():
     print(f"dnl_step = {step + 1}")
     print(f"inl_lsb = {abs(inl):.4f}")
     print(f"zero_error_mv = {(levels[0] - BASELINE) * 1e3:.3f}")
-    print(f"lsb_mv = {(levels[-1] - levels[0]) / (CODES - 1) * 1e3:.4f}")
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"span_error_pct = {(lsb / IDEAL_LSB - 1) * 100:.3f}")
 
     # tail devices at code 255, input above the threshold
     rows = numbers(log, "headroom", 2)
