@@ -10,7 +10,7 @@ from madstep.model import (ROOT, ModelError, block_parameters, compiled_model, d
 from madstep.runlog import RunLogError, numbers
 
 CODES = (32, 128, 224)
-ODD_CODES = (124, 132)
+ODD_CODES = (122, 124, 130, 132, 137)
 
 
 def main():

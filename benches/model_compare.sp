@@ -22,7 +22,7 @@ let supply = v(vdd)
 set supply = $&supply
 let half = supply / 2
 set half = $&half
-foreach code 32 128 224 124 132
+foreach code 32 128 224 122 124 130 132 137
   set rest = $code
   set bit = 0
   repeat 8

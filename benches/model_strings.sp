@@ -1,6 +1,6 @@
 madstep model strings: main string and sub-string alone, each with its decoder
 * The bench command adds the kit header, the cell netlists and ibias_current ahead of this deck.
-* Levels are echoed against their references, so that six digits reach 1 nV.
+* Levels are echoed as deviations from their ideal values, so that six digits reach 1 nV.
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -58,7 +58,7 @@ let supply = v(vdd)
 set supply = $&supply
 
 * MAIN STRING, ONE MAIN CODE AT A TIME
-* Fields: main code, both buses and the top, each less the bottom, then the bottom and the current.
+* Fields: main code, each bus less its ideal tap, the top less the bottom, then the bottom and the current.
 set main = 0
 repeat 32
   set rest = $main
@@ -72,9 +72,12 @@ repeat 32
     set bit = $&next
   end
   op
-  let even = v(bus_even) - v(refl_main)
-  let odd = v(bus_odd) - v(refl_main)
+  let lsb = $main - 2 * floor($main / 2)
+  let tap_even = $main + lsb
+  let tap_odd = $main + 1 - lsb
   let span = v(refh_main) - v(refl_main)
+  let even = v(bus_even) - v(refl_main) - span * tap_even / 32
+  let odd = v(bus_odd) - v(refl_main) - span * tap_odd / 32
   echo "main $main $&even $&odd $&span $&v(refl_main) $&i(vrefh_main)"
   destroy all
   let next = $main + 1

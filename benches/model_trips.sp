@@ -20,7 +20,7 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = $&supply
-foreach code 32 128 224 124 132
+foreach code 32 128 224 122 124 130 132 137
   set rest = $code
   set bit = 0
   repeat 8

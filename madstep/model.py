@@ -122,11 +122,11 @@ def _main_string(log):
         raise ModelError(f"{log}: main string rows do not cover main codes 0 to 31")
     errors = [[] for _ in range(TAPS)]
     resistances = []
-    for main, bus_even, bus_odd, span, _, current in rows:
+    for main, even_error, odd_error, span, _, current in rows:
         main = int(main)
         odd = main % 2
-        for tap, level in ((main + odd, bus_even), (main + 1 - odd, bus_odd)):
-            errors[tap].append(level / span - tap / 32)
+        for tap, deviation in ((main + odd, even_error), (main + 1 - odd, odd_error)):
+            errors[tap].append(deviation / span)
         resistances.append(span / abs(current))
     params = {f"tap_error_{tap}": float(np.mean(values)) for tap, values in enumerate(errors)}
     params["string_resistance"] = float(np.mean(resistances))
