@@ -12,12 +12,17 @@ set_timing_derate -late 1.05 -net_delay
 # PORTS
 set inputs [get_ports {rst_n load en_in code_in[*]}]
 set outputs [get_ports {code[*] en tap_en[*] tap_en_n[*] sub_en[*] sub_en_n[*]}]
+set code_bits [get_ports {code[0] code[1] code[2] code[4] code[5] code[6] code[7]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 
-# Every output drives the gates of one analog switch.
+# An enable drives the gates of one analog switch, and en the output stage's gate pair.
+# The code bits drive the channel's decoders: about 7 to 12 fF of cell inputs each, and
+# code3, which also selects the six orientation muxes, about 40 fF. Wire is added on top.
 set_load 0.010 $outputs
+set_load 0.015 $code_bits
+set_load 0.045 [get_ports {code[3]}]
 set_max_fanout 10 [current_design]
 
 # PORT BUDGETS

@@ -51,7 +51,7 @@ The threshold code is held by `madstep_ctrl`, a small standard-cell block in sky
 | tap_en[32:0], tap_en_n[32:0] | output | tap enables of the stored code and their complements |
 | sub_en[8:0], sub_en_n[8:0] | output | sub-string node enables and their complements |
 
-Reset sets code 255 with en low, so the channel wakes up masked and its threshold at the top of the range until the first load. The decoded outputs follow the same leap-frog rule as the channel's own decoders (`madstep_decode_main` and `madstep_decode_sub`), and both are checked against the same table of taps and nodes.
+Reset sets code 255 with en low, so the channel wakes up masked and its threshold at the top of the range until the first load. The decoded outputs follow the same leap-frog rule as the channel's own decoders (`madstep_decode_main` and `madstep_decode_sub`). Each is checked against a table of its own, written from that rule: the RTL against `tests/logic/reference.py` in the logic testbench, and the SPICE decoders against the expected outputs in `benches/post_decode.py`.
 
 ## Electrical characteristics
 
