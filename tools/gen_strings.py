@@ -57,7 +57,7 @@ def sub_string():
         lines.append(f"XMP{index} vth ensubb{index} {nodes[index]} vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 {fet_geometry(1)}")
     lines.append("")
     lines.append("* HOLD CAPACITOR")
-    lines.append("XC0 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF; two units bound the preamp kick on vth")
+    lines.append("XC0 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF; two units bound the preamp kick on vth. Returned to vrefl, the baseline that the input rides on, and not to a rail")
     lines.append("XC1 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21")
     lines.append(".ends madstep_substring")
     return "\n".join(lines) + "\n"
