@@ -51,16 +51,16 @@ foreach code 128 132
   * output stage's first inverter, which is linear over about a millivolt there,
   * while tot swings rail to rail within a microvolt. Ripple that enters after
   * that inverter is divided by its gain and the preamp's.
-  let low = $vth - 0.004
-  let high = $vth + 0.006
-  dc vin $&low $&high 0.0005
+  let low = $vth - 0.012
+  let high = $vth + 0.012
+  dc vin $&low $&high 0.001
   meas dc coarse when v(xchannel.xcomparator.xoutput.x1)=$half fall=1
-  let low = coarse - 0.0006
-  let high = coarse + 0.0006
-  dc vin $&low $&high 0.00002
+  let low = coarse - 0.0015
+  let high = coarse + 0.0015
+  dc vin $&low $&high 0.00005
   meas dc fine when v(xchannel.xcomparator.xoutput.x1)=$half fall=1
-  let low = fine - 0.00002
-  let high = fine + 0.00002
+  let low = fine - 0.00003
+  let high = fine + 0.00003
   dc vin $&low $&high 0.000001
   meas dc trip when v(xchannel.xcomparator.xoutput.x1)=$half fall=1
   let head = floor(trip * 1e4) / 1e4

@@ -115,3 +115,16 @@ bench or row that now covers it, or the pending key where that part comes later.
        The flow's hold repair added a buffer on ``rst_n``.
      - Row ``flow_hold``, which takes the worst hold and removal slack at the slow and
        fast corners (0.139 ns hold and 0.320 ns removal after routing).
+   * - 13
+     - The model comparison could not see the sub-string orientation. Codes 32, 128 and
+       224 sit on node 0 of an even main code, and codes 124 and 132 both use sub code 4,
+       which is node 4 in either orientation. A model with ``node = sub_code;`` gave
+       threshold errors of 0.0794 and 0.0816 mV at tt, the same as the correct model,
+       while its 256-code scan was 7.8 mV off at code 104.
+     - Serious
+     - The model bench also compares codes 122 and 137 (odd main code, nodes 6 and 7) and
+       130 (even main code, node 2). The planted fault
+       ``tests/faults/model_orientation.patch`` drops the flip from the Verilog-A and
+       recompiles the model; it gave 5.87 mV at code 137 at tt.
+     - Project row ``model_odd_codes`` (codes 122, 124, 130, 132 and 137, every corner)
+       and that fault.
