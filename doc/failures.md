@@ -73,3 +73,15 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the first model bench took 3.5 to 4.5 minutes a corner. Its planted fault reran the three corners one after another, and CI took 28 min 31 s on 8 cores against the aim of 30. It also read the comparator's trip to 0.1 mV and echoed levels to six digits.
 - **Cause:** one deck held every block, so each point of the comparator's sweeps and transients also solved both strings and their decoders. The model shared the channel's deck and widened its sweeps. The comparator goes rail to rail within one 0.1 mV step.
 - **Fix:** four short decks (strings, amplifiers, model trips, channel trips), a coarse sweep centred on the channel's own vth with a 20 uV fine sweep, and a 2 uV sweep around the comparator's trip, with levels echoed against their references. A corner takes about 70 s, and CI took 19 min 58 s.
+
+## Threshold ripple of 7.2 mV from vdd
+
+- **Failed:** the supply bench gave 7.19 mV of input-referred threshold ripple at tt, code 128, for 10 mV on vdd at 10 MHz, and 3.98 mV for 10 mV on vss at 50 MHz (`signoff sim signoff/madstep.toml supply --corner tt`, schematic with the strings extracted). It was 6.73 mV at slow and 7.32 mV at fast.
+- **Cause:** the follower pair's wells sit on vdd. In weak inversion each device's gate-to-well capacitance couples vdd into a bus of up to 16 kOhm. The follower load capacitors return to vss. A scratch run with the pair bodies on their common source cut the vdd figure to 1.92 mV but raised the vss one to 11.0 mV.
+- **Fix:** not landed yet. A pair well held at vdd through 500 kOhm and tied to the common source by 2 pF, with the load and bus capacitors on vrefl, gave 0.79, 0.68 and 0.90 mV at tt, slow and fast in scratch runs. The supply_ripple row waits for that circuit's full sign-off run.
+
+## Preamp well on the reference
+
+- **Failed:** a scratch preamp whose pair well was held at vdd through 500 kOhm and tied to vrefl by 2 pF took the 50 MHz vdd ripple at code 132 from 0.45 to 0.07 mV, but pulse_step at fast fell to 0.395 mV and vth_kick_mv at slow rose to 2.37 mV.
+- **Cause:** the common source's rise before a crossing couples into the well, which 2 pF cannot hold, and the well passes it on to vth.
+- **Fix:** none. The pair wells stay on vdd. The preamp's share of the ripple at code 132 is 0.45 mV or less at 50 MHz, and the rest comes from the followers.
