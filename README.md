@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, ex
 | Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | met |
 | Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.62 ns | fast | extracted strings | met |
 | Model against transistors, codes 32, 128, 224 | 1 mV | 0.201 mV | fast | model and extracted strings | met |
-| Model against transistors, codes 124, 132 (project row) | 1 mV | 0.193 mV | fast | model and extracted strings | met |
+| Model against transistors, codes 122, 124, 130, 132, 137 (project row) | 1 mV | 0.084 mV at tt; slow and fast not rerun with the new codes (0.193 mV at fast on codes 124 and 132) | tt | model and extracted strings, `signoff sim signoff/madstep.toml model --corner tt` | met at tt |
 | Logic testbench mismatches, 256 codes | 0 | 0 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | met |
 | Routing and electrical violations of the logic | 0 | 0 | | routed logic | met |

@@ -84,7 +84,7 @@ Runs:
 | Main string tap error | every tap | 0.1 LSB | 0.002 LSB | slow | extracted layout | C |
 | Sub-string node error | every node | 0.1 LSB | 0.001 LSB | tt | extracted layout | C |
 | Model against transistors | codes 32, 128, 224 | 1 mV | 0.201 mV | fast | model and extracted strings | B |
-| Model against transistors | codes 124, 132 | 1 mV | 0.193 mV | fast | model and extracted strings | B |
+| Model against transistors | codes 122, 124, 130, 132, 137 | 1 mV | 0.084 mV at tt (slow and fast not rerun; 0.193 mV at fast on codes 124 and 132) | tt | model and extracted strings | B |
 | Offset sigma, every code | 4000 parameter sets drawn with the spreads of 30 samples | | 1.79 to 1.90 mV | code 192 | model | E |
 | Offset sigma at code 128 | same draws | 3 mV | 1.90 mV | | model | E |
 | DNL, drawn parameter sets | 4000 sets | 0.75 LSB | 0.691 LSB worst, 99 % under 0.510 LSB | | model | E |
