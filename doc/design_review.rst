@@ -100,8 +100,9 @@ bench or row that now covers it, or the pending key where that part comes later.
      - ``pulse_step`` is met with 0.045 mV to spare at fast on the schematic, and drawing
        the sub-string and hold capacitor changes the capacitance of vth.
      - Moderate
-     - No circuit change. The vth wire is kept short and away from the switch gates in the
-       drawn sub-string. With the strings extracted, ``pulse_step`` is 0.580 mV at fast.
+     - No circuit change. The vth wire in the drawn sub-string is short, but it still
+       crosses the enb gate lines on metal 2 (2.93 fF to vth). With the strings extracted,
+       ``pulse_step`` is 0.580 mV at fast.
      - Rows ``pulse_step`` and ``pulse_delay`` with the drawn strings extracted, every
        corner.
    * - 12
