@@ -85,3 +85,24 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** a scratch preamp whose pair well was held at vdd through 500 kOhm and tied to vrefl by 2 pF took the 50 MHz vdd ripple at code 132 from 0.45 to 0.07 mV, but pulse_step at fast fell to 0.395 mV and vth_kick_mv at slow rose to 2.37 mV.
 - **Cause:** the common source's rise before a crossing couples into the well, which 2 pF cannot hold, and the well passes it on to vth.
 - **Fix:** none. The pair wells stay on vdd. The preamp's share of the ripple at code 132 is 0.45 mV or less at 50 MHz, and the rest comes from the followers.
+
+## Preamp delay of 4.7 ns at slow
+
+- **Failed:** 20 mV steps took 4.71 ns at slow and 4.28 ns at tt, worst on the rise from the baseline at code 230 (`signoff sim signoff/madstep.toml delay --corner slow`, schematic with the strings extracted).
+- **Cause:** the first stage's gain was only 3.2, because each L = 0.35 pair device has about 85 uS of output conductance against the 12 kOhm clamp. The clamped node moved 67 mV for 20 mV of overdrive, so the 16/1 second stage came out of its 20 uA load only slowly and then charged its output with 20 uA, which took 2.4 ns after n1 crossed d1.
+- **Fix:** a 16/0.5 second stage whose PMOS load current is copied from a replica of it with its gate on d1, so the stage trips at n1 = d1 at every corner, and a mirror at L = 3. The second stage and its replica draw 90 uA at tt, and the channel 0.664 mW. The delay is now 2.25, 2.78 and 2.07 ns at tt, slow and fast.
+
+## Longer preamp pair
+
+- **Failed:** in a scratch run of the comparator alone behind 25 kOhm and 2 pF, a 145/0.7 pair of the same area raised the kick on vth at crossing from 1.5 to about 3.4 mV at ff and code 230, and a 100/1 pair to about 5.9 mV.
+- **Cause:** the channel charge that the threshold-side device takes on as it turns on grows with L.
+- **Fix:** none. The pair stays at L = 0.35, and the first stage's gain comes from the clamp alone.
+
+## Offset sigma over the 1.5 mV stretch
+
+- **Failed:** three attempts left the offset sigma at code 128 over 1.5 mV (`signoff sim signoff/madstep.toml offset --corner tt --samples 30 -j 3`, schematic with the strings extracted, against 1.99 mV before).
+  - A replica at half the fingers of the second stage and a 40/2 mirror gave 2.20 mV (comparator 2.12 mV), with a delay of 2.80 ns at slow.
+  - A full-size replica and a 40/3 mirror gave 2.08 mV (comparator 1.97 mV). This is the landed circuit.
+  - The same circuit with a doubled pair (580/0.35 each) gave 1.70 mV (comparator 1.54 mV), but its delay rose to 3.25 ns at slow (`... delay --corner slow`), with pulse_step at 0.594 mV at fast.
+- **Cause:** the lvt PMOS pair sets a floor. The kit gives it 10.9 mV.um per device, so 100 um2 each is 1.53 mV of input offset on its own, and the DAC adds 0.90 mV in these draws. By the kit's linear sensitivities the rest of the landed preamp adds 0.31 mV for each mirror device, 0.60 mV for the second stage, 0.58 mV for its replica and 0.2 mV for each load device, 1.82 mV in all. The draws of these 30 samples fall on other devices when devices are added, which is why the first two attempts came out higher than that estimate. A doubled pair doubles the drain capacitance on n1 and the kick on vth, and a MIM of 8 to 18 fF from n1 to vth cancelled the kick at one corner only (scratch runs), because the swing of n1 before a crossing differs by corner.
+- **Fix:** none. A lower pair sigma needs a pair of at least 200 um2 each together with a faster first stage, or a trim.
