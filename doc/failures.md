@@ -103,6 +103,6 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** three attempts left the offset sigma at code 128 over 1.5 mV (`signoff sim signoff/madstep.toml offset --corner tt --samples 30 -j 3`, schematic with the strings extracted, against 1.99 mV before).
   - A replica at half the fingers of the second stage and a 40/2 mirror gave 2.20 mV (comparator 2.12 mV), with a delay of 2.80 ns at slow.
   - A full-size replica and a 40/3 mirror gave 2.08 mV (comparator 1.97 mV). This is the landed circuit.
-  - The same circuit with a doubled pair (580/0.35 each) gave 1.70 mV (comparator 1.54 mV), but its delay rose to 3.25 ns at slow (`... delay --corner slow`), with pulse_step at 0.594 mV at fast.
+  - The same circuit with a doubled pair (580/0.35 each) gave 1.70 mV (comparator 1.54 mV), but its delay rose to 3.25 ns at slow (`signoff sim signoff/madstep.toml delay --corner slow`), with pulse_step at 0.594 mV at fast.
 - **Cause:** the lvt PMOS pair sets a floor. The kit gives it 10.9 mV.um per device, so 100 um2 each is 1.53 mV of input offset on its own, and the DAC adds 0.90 mV in these draws. By the kit's linear sensitivities the rest of the landed preamp adds 0.31 mV for each mirror device, 0.60 mV for the second stage, 0.58 mV for its replica and 0.2 mV for each load device, 1.82 mV in all. The draws of these 30 samples fall on other devices when devices are added, which is why the first two attempts came out higher than that estimate. A doubled pair doubles the drain capacitance on n1 and the kick on vth, and a MIM of 8 to 18 fF from n1 to vth cancelled the kick at one corner only (scratch runs), because the swing of n1 before a crossing differs by corner.
 - **Fix:** none. A lower pair sigma needs a pair of at least 200 um2 each together with a faster first stage, or a trim.
