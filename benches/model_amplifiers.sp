@@ -8,11 +8,13 @@ Ibias vdd ibias {ibias_current}
 Xbias vdd 0 ibias vbp madstep_bias
 
 * TAP FOLLOWERS
-* Iload_* sink a test current for the closed-loop output resistance.
+* Iload_* sink a test current for the closed-loop output resistance. The load
+* capacitors return to a 0.35 V source, as they return to vrefl in the DAC.
+Vfollow_ref follow_ref 0 0.35
 Vfollow_even follow_even_in 0 0.35
 Vfollow_odd follow_odd_in 0 0.35
-Xfollow_even vdd 0 vbp follow_even_in follow_even follow_even madstep_ota5t
-Xfollow_odd vdd 0 vbp follow_odd_in follow_odd follow_odd madstep_ota5t
+Xfollow_even vdd 0 vbp follow_even_in follow_even follow_even follow_ref madstep_ota5t
+Xfollow_odd vdd 0 vbp follow_odd_in follow_odd follow_odd follow_ref madstep_ota5t
 Iload_even follow_even 0 0
 Iload_odd follow_odd 0 0
 

@@ -28,8 +28,8 @@ Xmain vdd 0 vrefh vrefl bus_even bus_odd
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 en32
 + enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 enb15 enb16 enb17 enb18 enb19 enb20 enb21 enb22 enb23 enb24 enb25 enb26 enb27 enb28 enb29 enb30 enb31 enb32
 + madstep_mainstring
-Xfollow_even vdd 0 vbp bus_even loop_even top_even madstep_ota5t
-Xfollow_odd vdd 0 vbp bus_odd loop_odd top_odd madstep_ota5t
+Xfollow_even vdd 0 vbp bus_even loop_even top_even vrefl madstep_ota5t
+Xfollow_odd vdd 0 vbp bus_odd loop_odd top_odd vrefl madstep_ota5t
 Vprobe_even loop_even top_even dc 0 ac 0
 Vprobe_odd loop_odd top_odd dc 0 ac 0
 Iprobe_even 0 loop_even dc 0 ac 0

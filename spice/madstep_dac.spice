@@ -16,8 +16,8 @@ Xmain vdd vss vrefh vrefl bus_even bus_odd
 + madstep_mainstring
 
 * TAP FOLLOWERS
-Xfollow_even vdd vss vbp bus_even top_even top_even madstep_ota5t
-Xfollow_odd vdd vss vbp bus_odd top_odd top_odd madstep_ota5t
+Xfollow_even vdd vss vbp bus_even top_even top_even vrefl madstep_ota5t
+Xfollow_odd vdd vss vbp bus_odd top_odd top_odd vrefl madstep_ota5t
 
 * SUB STRING
 Xsub vdd vss vrefl top_even top_odd vth
