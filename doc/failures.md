@@ -78,7 +78,31 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 
 - **Failed:** the supply bench gave 7.19 mV of input-referred threshold ripple at tt, code 128, for 10 mV on vdd at 10 MHz, and 3.98 mV for 10 mV on vss at 50 MHz (`signoff sim signoff/madstep.toml supply --corner tt`, schematic with the strings extracted). It was 6.73 mV at slow and 7.32 mV at fast.
 - **Cause:** the follower pair's wells sit on vdd. In weak inversion each device's gate-to-well capacitance couples vdd into a bus of up to 16 kOhm. The follower load capacitors return to vss. A scratch run with the pair bodies on their common source cut the vdd figure to 1.92 mV but raised the vss one to 11.0 mV.
-- **Fix:** not landed yet. A pair well held at vdd through 500 kOhm and tied to the common source by 2 pF, with the load and bus capacitors on vrefl, gave 0.79, 0.68 and 0.90 mV at tt, slow and fast in scratch runs. The supply_ripple row waits for that circuit's full sign-off run.
+- **Fix:** the pair well is held at vdd through 500 kOhm of res_high_po and tied to the common source by 2 pF of MIM, and the load capacitors return to a new port `ref`, which the DAC ties to vrefl. See the next entry for the bus.
+
+## Threshold ripple of 3.4 mV from vss through the tap bus
+
+- **Failed:** with the filtered well and the loads on vrefl, the supply bench gave 3.36 mV at tt, 3.31 mV at slow and 3.07 mV at fast, all for vss at 10 MHz and code 128 (`signoff sim signoff/madstep.toml supply --corner X`, schematic with the strings extracted). The vdd figure had fallen to 1.5 mV.
+- **Cause:** an AC probe at 10 MHz showed 0.38 of the vss ripple on bus_even itself. The off switches of the main string hold their gates and bodies on the rails, and the bus behind up to 16 kOhm has nothing larger to hold it to vrefl.
+- **Fix:** 2 pF of MIM from each follower input to `ref`. The figure fell to 0.707 mV at tt. The bus settles more slowly, and settling at slow rose from 0.992 to 1.527 us against 2 us.
+
+## Cascoded followers need gmin stepping at every operating point
+
+- **Failed:** lvt PMOS cascodes on the pair (gates on inp, wells on their own sources) and a low-voltage cascode mirror biased from a new diode in madstep_bias gave a zero error of 0.323 mV and a span error of -0.198 % at tt, but dac_scan took 4 min 27 s against 57 s, with dynamic gmin stepping at almost every operating point, and the phase margin fell to 43.2 degrees at fast and 45.0 at slow (`signoff sim signoff/madstep.toml dac_scan --corner tt --samples 0`, `... stability --corner fast`, schematic with the strings extracted). The supply ripple also rose to 2.87 mV at 10 MHz from the loop's peaking.
+- **Cause:** 400 um wide cascodes put about 2.5 pF on each pair drain, a pole near 40 MHz against a 20 MHz unity-gain frequency. Newton fails from the cold start of each `op` once the output node sees a cascode, whatever holds the cascode gate. A follower alone converged, and the 5T with a mirror of L = 8 um converged too, but every cascoded variant in the channel needed gmin: the low-voltage cascode mirror with the gate from a bias diode or from an ideal source, a self-biased mirror with a 4 kOhm gate resistor, PMOS cascodes alone with their wells on their sources, on the tail or on the pair well, and a fixed PMOS cascode gate. Looser abstol, reltol or vntol and itl1 up to 400 did not help.
+- **Fix:** none landed. The zero and span rows stay open, as the next two entries record.
+
+## PMOS cascodes alone leave 2 mV of zero error
+
+- **Failed:** with the pair cascodes alone and the mirror as before, a 16-code scratch scan of the dac_scan deck at tt gave a zero error of 1.96 mV, again with gmin stepping at every code.
+- **Cause:** the mirror's output conductance (5.9 uS at L = 2 um) still sees the 0.2 V between d1 and out, which the pair cascodes do not remove.
+- **Fix:** none. A mirror cascode is needed for the rest, and that brings the convergence problem above.
+
+## Self-cascode mirror
+
+- **Failed:** a mirror whose devices each carry a wider device above them on the same gate (192/1 over 48/2) gave follower errors of 0.81 mV at tt, 1.03 mV at slow and 0.76 mV at fast at 0.35 V, in scratch runs of the follower alone with the bias block. Two of three corners still needed gmin stepping.
+- **Cause:** the lower device sits at only 85 mV of VDS, so the output resistance rises only a few times, and the stacked node gives Newton the same trouble as a cascode.
+- **Fix:** none.
 
 ## Preamp well on the reference
 
