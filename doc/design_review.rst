@@ -5,6 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the kit's model
 files and by hand calculation. A second reading of the plan later added case 9, and a
 reading of the landed first cut added cases 10 and 11, and building the control logic
 added case 12.
+A review of the drawn strings, the model and the logic added cases 13 to 15.
 Each fault below was found with a concrete failing case. The last column names the
 bench or row that now covers it, or the pending key where that part comes later.
 
@@ -129,3 +130,30 @@ bench or row that now covers it, or the pending key where that part comes later.
        recompiles the model; it gave 5.87 mV at code 137 at tt.
      - Project row ``model_odd_codes`` (codes 122, 124, 130, 132 and 137, every corner)
        and that fault.
+   * - 14
+     - Supply and substrate reached the threshold. An AC run of the channel at the trip
+       point of code 128 gave 7.2 mV of input-referred threshold ripple for 10 mV on vdd
+       at 10 MHz and 3.5 mV for 10 mV on vss, and vth moved by 0.79 of the vdd ripple.
+       The follower pair's wells sat on vdd, so each device's gate-to-well capacitance
+       coupled vdd into a tap bus of up to 16 kOhm, and the follower load capacitors
+       returned to vss. The drawn strings have no guard ring, and 4.1 % of a substrate
+       signal reached vth at 10 MHz.
+     - Serious
+     - The follower pair's well is held at vdd through 500 kOhm and tied to the common
+       source by 2 pF, and the load capacitors and a new 2 pF on each tap bus return to
+       ``ref``, which the DAC ties to vrefl. The supply bench gives 0.707, 0.668 and
+       0.756 mV at tt, slow and fast (``signoff sim signoff/madstep.toml supply``,
+       schematic with the strings extracted). Guard rings and strapped taps come with
+       the drawing of the remaining blocks, so the substrate path is still open.
+     - Project row ``supply_ripple`` (at most 1 mV, every corner).
+   * - 15
+     - Smaller points. The ``tap_linearity`` text said that a tap error reaches the DNL
+       whole, where leap-frog decoding divides it by eight. The datasheet said that the
+       RTL and the decoders are checked against one table, while there are two. The SDC
+       loaded ``code[*]`` and ``en`` with 10 fF, while ``code3`` sees about 45 fF in the
+       sub decoder. ``benches/model_strings.sp`` echoed levels to about 1 uV, so a
+       recorded tap error was one echo step.
+     - Minor
+     - Both texts were corrected, the SDC loads were taken from the decoder cells'
+       inputs, and the bench echoes each tap's deviation from its ideal level.
+     - Row ``flow_setup`` with the new loads (5.709 ns), and the model bench.

@@ -31,27 +31,28 @@ The DAC uses leap-frog decoding. Main code M selects taps M and M+1, which sit o
 
 ## Results
 
-The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, except the model and logic rows, whose runs are named under their headings. In that run the main string and the sub-string are extracted from their drawn layouts (Magic, capacitance only), and every other block is simulated from its schematic. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named. signoff reports each row as "met on the schematic", because blocks other than the two strings are not drawn yet.
+The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, except the logic rows, whose runs are named under their heading. In that run the main string and the sub-string are extracted from their drawn layouts (Magic, capacitance only), and every other block is simulated from its schematic. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named. signoff reports each row as "met on the schematic", because blocks other than the two strings are not drawn yet.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | DNL, every corner | 0.5 LSB | 0.136 LSB | fast | extracted strings | met |
-| DNL, 30 mismatch samples | 0.75 LSB | 0.453 LSB | tt sample 30 | extracted strings | met |
-| Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 1.99 mV | tt | extracted strings | met; stretch missed |
-| Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 4.71 ns | slow | extracted strings | met; stretch missed |
-| Settling to 0.5 LSB | 2 us | 0.992 us | slow | extracted strings | met |
+| DNL, 30 mismatch samples | 0.75 LSB | 0.380 LSB | tt sample 26 | extracted strings | met |
+| Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 2.07 mV | tt | extracted strings | met; stretch missed |
+| Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 2.78 ns | slow | extracted strings | met; stretch met |
+| Settling to 0.5 LSB | 2 us | 1.53 us | slow | extracted strings | met |
 | Pulses for 5 fC at a 25 mV threshold | exactly 1 | 1 | every corner | extracted strings | met |
 | ToT monotonic from 5 to 50 fC | yes | yes | every corner | extracted strings | met |
-| ToT span from 5 to 50 fC | 6 ns | 22.0 ns | slow | extracted strings | met |
+| ToT span from 5 to 50 fC | 6 ns | 23.3 ns | fast | extracted strings | met |
 | Pulse train correct (9 pulses, the last masked by en) | all | 9 of 9 | every corner | extracted strings | met |
-| Power at tt, 27 C | 1.0 mW | 0.538 mW | tt | extracted strings | met |
-| Follower phase margin | 60 degrees | 72.5 degrees | fast | extracted strings | met |
+| Power at tt, 27 C | 1.0 mW | 0.664 mW | tt | extracted strings | met |
+| Follower phase margin | 60 degrees | 70.8 degrees | fast | extracted strings | met |
 | Tail headroom at code 255 (project row) | 100 mV | 152 mV | slow | extracted strings | met |
 | Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic | met |
-| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | met |
-| Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.62 ns | fast | extracted strings | met |
-| Model against transistors, codes 32, 128, 224 | 1 mV | 0.201 mV | fast | model and extracted strings | met |
-| Model against transistors, codes 122, 124, 130, 132, 137 (project row) | 1 mV | 0.084 mV at tt; slow and fast not rerun with the new codes (0.193 mV at fast on codes 124 and 132) | tt | model and extracted strings, `signoff sim signoff/madstep.toml model --corner tt` | met at tt |
+| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.678 mV | fast | extracted strings | met |
+| Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 2.89 ns | slow | extracted strings | met |
+| Threshold ripple for 10 mV on vdd or vss at 1, 10, 50 MHz, codes 128 and 132 (project row) | 1 mV | 0.810 mV | fast | extracted strings | met |
+| Model against transistors, codes 32, 128, 224 | 1 mV | 0.189 mV | fast | model and extracted strings | met |
+| Model against transistors, codes 122, 124, 130, 132, 137 (project row) | 1 mV | 0.196 mV | fast | model and extracted strings | met |
 | Logic testbench mismatches, 256 codes | 0 | 0 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | met |
 | Routing and electrical violations of the logic | 0 | 0 | | routed logic | met |
@@ -60,7 +61,19 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, ex
 
 The ToT rows run at the code whose threshold lies nearest 25 mV, which the tot bench finds by operating points: code 22 at tt (24.9 mV) and slow (25.5 mV), and code 23 at fast (25.3 mV).
 
-The offset sigma was 1.64 mV in the schematic run of the same bench (`signoff sim signoff/madstep.toml offset --corner tt --schematic --samples 30`, 2026-12-23). The extracted strings hold more devices than their schematics (the dummies), which moves the 30 fixed-seed draws onto other devices. The preamp's share, which is schematic in both runs, went from 1.48 to 1.91 mV sigma while the DAC's share fell from 1.11 to 0.90 mV, so the difference is the draw and not the layout.
+Of the 2.07 mV offset sigma, the comparator gives 1.95 mV and the DAC 0.80 mV in the same 30 samples. The preamp's lvt pair alone accounts for about 1.5 mV (100 um2 a device). A doubled pair reached 1.70 mV but raised the delay to 3.25 ns at slow, so the 1.5 mV stretch goal stays unmet after the three attempts recorded in `doc/failures.md`.
+
+### Supply rejection
+
+The threshold is referred to vrefl wherever it is held. The followers' load capacitors and a 2 pF capacitor on each tap bus return to vrefl, and the follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, so a supply ripple above a few hundred kHz no longer reaches the gates through the well. The supply bench puts 10 mV on vdd, and then on vss, at 1, 10 and 50 MHz, with the input and both references on the bench's ground, and refers the ripple at the comparator's trip point to its input. The figures are from the same run (supply, extracted strings).
+
+| Corner | Worst ripple | Worst case | vdd at 10 MHz, code 128 | vss at 10 MHz, code 128 |
+|---|---|---|---|---|
+| tt | 0.759 mV | vss, 10 MHz, code 128 | 0.311 mV | 0.759 mV |
+| slow | 0.697 mV | vss, 50 MHz, code 132 | 0.342 mV | 0.682 mV |
+| fast | 0.810 mV | vss, 10 MHz, code 128 | 0.335 mV | 0.810 mV |
+
+Before this change the worst figure was 7.19 mV at tt, from vdd at 10 MHz. The drawn strings still have no guard ring, so a substrate signal reaches vth through the switch row's taps, which no bench drives on its own yet.
 
 ### Threshold accuracy
 
@@ -72,7 +85,7 @@ No row binds the absolute threshold, but it sets the code that gives a wanted th
 | slow | +3.94 mV | 0.9830 mV | -1.70 % |
 | fast | +2.83 mV | 0.9822 mV | -1.78 % |
 
-Both come from the tap followers' DC loop gain of about 60, as `doc/failures.md` explains.
+Both come from the tap followers' DC loop gain of about 60, as `doc/failures.md` explains. Cascoded followers cut them to +0.32 mV and -0.20 % at tt in a scratch run, but every operating point of the channel then needed gmin stepping, which made a dac_scan corner take 4.5 minutes, and the phase margin fell to 43 degrees at fast. The three attempts are in `doc/failures.md`, and both goals stay in `signoff/pending`.
 
 ### Drawn cells
 
@@ -97,7 +110,7 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 ### Model
 
-`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 124 and 132. The model rows above come from `signoff sim signoff/madstep.toml model --corner tt,slow,fast` (2026-12-23, `make model-runs`), with the strings extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 1.79 to 1.90 mV over all codes (1.90 mV at code 128, against 1.99 mV from the transistors), and a worst DNL of 0.691 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
+`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 122, 124, 130, 132 and 137. The model rows above come from the same signoff run, with the strings extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). Those records were made with the followers and preamp as they stood before the supply-rejection and delay changes, and have not been rerun since. The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 1.79 to 1.90 mV over all codes (1.90 mV at code 128, against 1.99 mV from the transistors of that time), and a worst DNL of 0.691 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
 
 ### Control logic
 

@@ -4,11 +4,11 @@ madstep is the discriminator of one drift-tube readout channel, in SKY130 at 1.8
 
 ## Design
 
-The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 2 pF of MIM to vrefl.
+The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. The follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, and the follower's 3 pF load and a 2 pF capacitor on its input bus return to vrefl, so that the threshold is held against its own reference and not against a supply. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 2 pF of MIM to vrefl.
 
 This leap-frog decoding keeps the shared tap on its follower at a major step and moves only the other follower. With follower offsets a (even) and b (odd), every step is 1 mV +- (a-b)/8, the major steps included, so the follower mismatch enters the DNL divided by eight. The sub-string draws about 40 nA from the upper follower into the lower one, and the followers' output resistance turns it into a small error that follows the orientation, so the major steps carry about 7/4 of it. The sub-string is 100 times the followers' output resistance to keep that term near 0.1 LSB.
 
-The comparator is a preamp and an output stage. The preamp has a pfet_01v8_lvt pair (100 uA tail) with the threshold on the diode side of its NMOS mirror, a 12 kOhm clamp from the first-stage node to the diode, and an NMOS common-source second stage (20 uA). It has no compensation. A tapered inverter chain follows, with the last stage gated by `en`, so `tot` stays low while `en` is low. One bias block turns the 10 uA reference into the PMOS bias of the followers and both preamp stages.
+The comparator is a preamp and an output stage. The preamp has a pfet_01v8_lvt pair (100 uA tail) with the threshold on the diode side of its NMOS mirror, a 12 kOhm clamp from the first-stage node to the diode, and an NMOS common-source second stage (short L, about 45 uA at tt). The second stage's PMOS load copies the current of a replica of the second-stage device whose gate sits on the mirror diode, so the stage trips where the first-stage node crosses the diode level at every corner. It has no compensation. A tapered inverter chain follows, with the last stage gated by `en`, so `tot` stays low while `en` is low. One bias block turns the 10 uA reference into the PMOS bias of the followers and both preamp stages.
 
 The threshold code is held by `madstep_ctrl`, a small standard-cell block in sky130_fd_sc_hd.
 
@@ -60,31 +60,31 @@ The conditions are the three corners of the sign-off: tt (1.8 V, 27 C), slow (ss
 Runs:
 
 - A: `signoff run signoff/madstep.toml`, 2026-12-23.
-- B: `signoff sim signoff/madstep.toml model --corner tt,slow,fast` (`make model-runs`), 2026-12-23.
 - C: `signoff run signoff/madstep_mainstring.toml` and `signoff run signoff/madstep_substring.toml`, 2026-12-23.
 - D: `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow`, 2026-12-23.
-- E: the model records of `doc/model.md` (`make model-runs model-samples model-records`, 2026-12-23), with the model's parameters from the block runs of the model bench at each corner and over 30 mismatch samples at tt.
+- E: the model records of `doc/model.md` (`make model-runs model-samples model-records`, 2026-12-23), with the model's parameters from the block runs of the model bench at each corner and over 30 mismatch samples at tt. These records were made with the followers and preamp as they stood before the supply-rejection and delay changes, and have not been rerun since.
 
 | Parameter | Conditions | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|---|
 | DNL | all 256 codes | 0.5 LSB | 0.136 LSB | fast | extracted strings | A |
-| DNL, mismatch | all 256 codes, 30 samples | 0.75 LSB | 0.453 LSB | tt sample 30 | extracted strings | A |
-| Threshold offset sigma, untrimmed | code 128, 30 samples | 3 mV (1.5 mV stretch) | 1.99 mV | tt | extracted strings | A |
-| Propagation delay | 20 mV overdrive, codes 25 and 230 | 6 ns (3 ns stretch) | 4.71 ns | slow | extracted strings | A |
-| Delay of a pulse from the baseline | 20 mV overdrive peak, codes 231, 232, 252 | 6 ns | 4.62 ns | fast | extracted strings | A |
-| Threshold settling | to 0.5 LSB, steps 4 to 252, 252 to 4, 127 to 128, 128 to 127 | 2 us | 0.992 us | slow | extracted strings | A |
+| DNL, mismatch | all 256 codes, 30 samples | 0.75 LSB | 0.380 LSB | tt sample 26 | extracted strings | A |
+| Threshold offset sigma, untrimmed | code 128, 30 samples | 3 mV (1.5 mV stretch) | 2.07 mV | tt | extracted strings | A |
+| Propagation delay | 20 mV overdrive, codes 25 and 230 | 6 ns (3 ns stretch) | 2.78 ns | slow | extracted strings | A |
+| Delay of a pulse from the baseline | 20 mV overdrive peak, codes 231, 232, 252 | 6 ns | 2.89 ns | slow | extracted strings | A |
+| Threshold settling | to 0.5 LSB, steps 4 to 252, 252 to 4, 127 to 128, 128 to 127 | 2 us | 1.53 us | slow | extracted strings | A |
 | Output pulses for 5 fC | threshold nearest 25 mV | exactly 1 | 1 | every corner | extracted strings | A |
-| ToT span | 5 to 50 fC | 6 ns | 22.0 ns | slow | extracted strings | A |
-| ToT at 5 fC and 50 fC | threshold nearest 25 mV, tt | | 25.5 ns and 48.1 ns | | extracted strings | A |
+| ToT span | 5 to 50 fC | 6 ns | 23.3 ns | fast | extracted strings | A |
+| ToT at 5 fC and 50 fC | threshold nearest 25 mV, tt | | 24.8 ns and 48.2 ns | | extracted strings | A |
 | Pulse train correct | 9 pulses, the last masked by en | all | 9 of 9 | every corner | extracted strings | A |
-| Power | tt, 27 C, idle | 1.0 mW | 0.538 mW | tt | extracted strings | A |
-| Follower phase margin | real load | 60 degrees | 72.5 degrees | fast | extracted strings | A |
+| Power | tt, 27 C, idle | 1.0 mW | 0.664 mW | tt | extracted strings | A |
+| Follower phase margin | real load | 60 degrees | 70.8 degrees | fast | extracted strings | A |
 | Tail headroom | code 255, 20 mV over the threshold | 100 mV | 152 mV | slow | extracted strings | A |
-| Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.580 mV | fast | extracted strings | A |
+| Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.678 mV | fast | extracted strings | A |
+| Threshold ripple, input-referred | 10 mV on vdd or vss at 1, 10 and 50 MHz, codes 128 and 132 | 1 mV | 0.810 mV | fast | extracted strings | A |
 | Main string tap error | every tap | 0.1 LSB | 0.002 LSB | slow | extracted layout | C |
 | Sub-string node error | every node | 0.1 LSB | 0.001 LSB | tt | extracted layout | C |
-| Model against transistors | codes 32, 128, 224 | 1 mV | 0.201 mV | fast | model and extracted strings | B |
-| Model against transistors | codes 122, 124, 130, 132, 137 | 1 mV | 0.084 mV at tt (slow and fast not rerun; 0.193 mV at fast on codes 124 and 132) | tt | model and extracted strings | B |
+| Model against transistors | codes 32, 128, 224 | 1 mV | 0.189 mV | fast | model and extracted strings | A |
+| Model against transistors | codes 122, 124, 130, 132, 137 | 1 mV | 0.196 mV | fast | model and extracted strings | A |
 | Offset sigma, every code | 4000 parameter sets drawn with the spreads of 30 samples | | 1.79 to 1.90 mV | code 192 | model | E |
 | Offset sigma at code 128 | same draws | 3 mV | 1.90 mV | | model | E |
 | DNL, drawn parameter sets | 4000 sets | 0.75 LSB | 0.691 LSB worst, 99 % under 0.510 LSB | | model | E |
@@ -96,7 +96,7 @@ Runs:
 
 ## Threshold zero and span errors
 
-The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop gain is about 60, and their mirror diode rests near 0.55 V while their output runs from 0.35 to 0.606 V, so each follower adds an error that is linear in its level. That gives a zero error of a few mV and an LSB about 1.7 % short of 1 mV. The figures are from run A (dac_scan, extracted strings).
+The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop gain is about 60, and their mirror diode rests near 0.55 V while their output runs from 0.35 to 0.606 V, so each follower adds an error that is linear in its level. That gives a zero error of a few mV and an LSB about 1.7 % short of 1 mV. The figures are from run A (dac_scan, extracted strings). Cascoded followers reached +0.32 mV and -0.20 % at tt in a scratch run, but left the channel's operating points to gmin stepping and the followers with 43 degrees of phase margin at fast, so they were not adopted (`doc/failures.md`).
 
 | Corner | Zero error | LSB | Span error |
 |---|---|---|---|
@@ -104,7 +104,7 @@ The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop ga
 | slow | +3.94 mV | 0.9830 mV | -1.70 % |
 | fast | +2.83 mV | 0.9822 mV | -1.78 % |
 
-A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.12 to 1.63 mV over the corners (run B, comparator alone at vrefl).
+A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.70 to 1.65 mV over the corners (the model bench of run A, comparator alone at vrefl).
 
 ## Curves
 
