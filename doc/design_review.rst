@@ -103,7 +103,7 @@ bench or row that now covers it, or the pending key where that part comes later.
      - Moderate
      - No circuit change. The vth wire in the drawn sub-string is short, but it still
        crosses the enb gate lines on metal 2 (2.93 fF to vth). With the strings extracted,
-       ``pulse_step`` is 0.580 mV at fast.
+       ``pulse_step`` was 0.580 mV at fast, and 0.678 mV with the replica-biased preamp.
      - Rows ``pulse_step`` and ``pulse_delay`` with the drawn strings extracted, every
        corner.
    * - 12

@@ -116,7 +116,7 @@ ToT against charge from 5 to 100 fC, from the model at each corner, with the tra
 
 ![ToT against charge](model_tot.png)
 
-Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 1.90 mV against 1.99 mV from the 30 transistor samples of run A, within the scatter of a 30-sample sigma.
+Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 1.90 mV against 1.99 mV from the 30 transistor samples of the circuit of that time, within the scatter of a 30-sample sigma. The model draws (run E) have not been rerun with the present followers and preamp, whose 30 samples give 2.07 mV in run A.
 
 ![Offset sigma against code](model_offset.png)
 
