@@ -17,9 +17,12 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+PIN = {layer: (layer[0], 16) for layer in (MET1, MET2, MET3, MET4, MET5)}  # Magic reads these as ports
 
 # SWITCH BLOCK HEIGHTS
 Y_PTAP = 1.8
@@ -37,6 +40,7 @@ VIAS = {
     "via1": ((VIA1, 0.075), (MET1, 0.16), (MET2, 0.16)),
     "via2": ((VIA2, 0.1), (MET2, 0.185), (MET3, 0.2)),
     "via3": ((VIA3, 0.1), (MET3, 0.2), (MET4, 0.2)),
+    "via4": ((VIA4, 0.4), (MET4, 0.59), (MET5, 0.8)),
 }
 
 UNITS = ["res2p85", "res1p41", "nfet", "pfet", "mim"]
@@ -75,7 +79,36 @@ class Sheet:
     def hline(self, layer, y, x0, x1, width):
         self.box(layer, x0, y - width / 2, x1, y + width / 2)
 
+    # PORTS
+    def pin(self, layer, name, x0, y0, x1, y1):
+        """A port: metal, the same box on the pin purpose, and its label, which Magic makes a port."""
+        self.box(layer, x0, y0, x1, y1)
+        self.box(PIN[layer], x0, y0, x1, y1)
+        x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+        self.cell.add(gdstk.Label(name, (x, y), layer=PIN[layer][0], texttype=PIN[layer][1]))
+
+    def rails(self, x0, x1, y_vss, y_vdd, width=1.0):
+        """Metal 1 vss and vdd rails across the whole cell, each a pin along its length."""
+        self.pin(MET1, "vss", x0, y_vss - width / 2, x1, y_vss + width / 2)
+        self.pin(MET1, "vdd", x0, y_vdd - width / 2, x1, y_vdd + width / 2)
+
     # TAPS AND WELL
+    def ring(self, x0, y0, x1, y1, implant):
+        """A tap ring on the outline x0..x1, y0..y1 (tap centre lines), contacted to metal 1
+        at every 0.51 um all round: p-tap on psdm as a guard ring, n-tap on nsdm as a well tie."""
+        for hx0, hy0, hx1, hy1 in ((x0, y0, x1, y0), (x0, y1, x1, y1), (x0, y0, x0, y1), (x1, y0, x1, y1)):
+            self.box(TAP, hx0 - 0.205, hy0 - 0.205, hx1 + 0.205, hy1 + 0.205)
+            self.box(LI, hx0 - 0.165, hy0 - 0.165, hx1 + 0.165, hy1 + 0.165)
+            self.box(MET1, hx0 - 0.165, hy0 - 0.165, hx1 + 0.165, hy1 + 0.165)
+            self.box(implant, hx0 - 0.33, hy0 - 0.33, hx1 + 0.33, hy1 + 0.33)
+            length = max(hx1 - hx0, hy1 - hy0)
+            count = int((length - 0.6) / 0.51) + 1
+            for index in range(count):
+                t = (length - (count - 1) * 0.51) / 2 + index * 0.51
+                x, y = (hx0 + t, hy0) if hy0 == hy1 else (hx0, hy0 + t)
+                self.square(LICON, x, y, 0.085)
+                self.square(MCON, x, y, 0.085)
+
     def tap_strip(self, x0, x1, y, implant):
         self.box(TAP, x0, y - 0.205, x1, y + 0.205)
         self.box(LI, x0, y - 0.165, x1, y + 0.165)

@@ -19,4 +19,12 @@ unit madstep_unit_pfet sky130_fd_pr__pfet_01v8 {w 1 l 0.15 guard 0 topc 1 botc 0
 # HOLD CAPACITOR
 unit madstep_unit_mim sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21}
 
+# FOLLOWER OTA
+
+# PREAMP
+
+# OUTPUT STAGE
+
+# BIAS
+
 quit -noprompt
