@@ -31,7 +31,10 @@ Y_MID = 4.855  # source and drain vias between the two rows
 Y_PMOS = 6.735
 Y_NTAP = 8.035
 Y_TOP = 8.42  # top of the n-well
-BUS_RISE = 0.8  # even bus (or vth) above the vias, odd bus below
+Y_EN = 2.3  # via on the nfet gate contact
+Y_BUS_EVEN = Y_TOP + 1.0  # even bus (or vth) above the switch row, away from the gate lines
+Y_BUS_ODD = Y_TOP + 2.2  # 0.8 um from the even bus
+Y_RING = 0.7  # bottom side of the guard ring, under the vss rail
 
 # CUT STACKS
 # half sizes of the cut and of the metal around it
@@ -93,30 +96,42 @@ class Sheet:
         self.pin(MET1, "vdd", x0, y_vdd - width / 2, x1, y_vdd + width / 2)
 
     # TAPS AND WELL
-    def ring(self, x0, y0, x1, y1, implant):
+    def ring(self, x0, y0, x1, y1, implant, gaps=()):
         """A tap ring on the outline x0..x1, y0..y1 (tap centre lines), contacted to metal 1
-        at every 0.51 um all round: p-tap on psdm as a guard ring, n-tap on nsdm as a well tie."""
+        at every 0.51 um all round: p-tap on psdm as a guard ring, n-tap on nsdm as a well tie.
+        Each gap (x0, y0, x1, y1) keeps metal 1 and its contacts out of a box where another
+        net crosses the ring on metal 1; the tap and li run on under it."""
+        def clear(x, y):
+            return all(not (gx0 - 0.3 < x < gx1 + 0.3 and gy0 - 0.3 < y < gy1 + 0.3) for gx0, gy0, gx1, gy1 in gaps)
+
         for hx0, hy0, hx1, hy1 in ((x0, y0, x1, y0), (x0, y1, x1, y1), (x0, y0, x0, y1), (x1, y0, x1, y1)):
             self.box(TAP, hx0 - 0.205, hy0 - 0.205, hx1 + 0.205, hy1 + 0.205)
             self.box(LI, hx0 - 0.165, hy0 - 0.165, hx1 + 0.165, hy1 + 0.165)
-            self.box(MET1, hx0 - 0.165, hy0 - 0.165, hx1 + 0.165, hy1 + 0.165)
             self.box(implant, hx0 - 0.33, hy0 - 0.33, hx1 + 0.33, hy1 + 0.33)
+            side = gdstk.rectangle((snap(hx0 - 0.165), snap(hy0 - 0.165)), (snap(hx1 + 0.165), snap(hy1 + 0.165)))
+            holes = [gdstk.rectangle((gx0 - 0.14, gy0 - 0.14), (gx1 + 0.14, gy1 + 0.14)) for gx0, gy0, gx1, gy1 in gaps]
+            self.cell.add(*gdstk.boolean(side, holes, "not", layer=MET1[0], datatype=MET1[1]))
             length = max(hx1 - hx0, hy1 - hy0)
             count = int((length - 0.6) / 0.51) + 1
             for index in range(count):
                 t = (length - (count - 1) * 0.51) / 2 + index * 0.51
-                x, y = (hx0 + t, hy0) if hy0 == hy1 else (hx0, hy0 + t)
+                x, y = (snap(hx0 + t), hy0) if hy0 == hy1 else (hx0, snap(hy0 + t))
                 self.square(LICON, x, y, 0.085)
-                self.square(MCON, x, y, 0.085)
+                if clear(x, y):
+                    self.square(MCON, x, y, 0.085)
 
     def tap_strip(self, x0, x1, y, implant):
+        """A tap line strapped on metal 1 at every contact, so no switch sits more than 0.26 um
+        of li from metal."""
         self.box(TAP, x0, y - 0.205, x1, y + 0.205)
         self.box(LI, x0, y - 0.165, x1, y + 0.165)
+        self.box(MET1, x0, y - 0.145, x1, y + 0.145)
         self.box(implant, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
         count = int((x1 - x0 - 0.41) / 0.51) + 1
         start = snap((x0 + x1) / 2 - (count - 1) * 0.255)
         for index in range(count):
             self.square(LICON, start + index * 0.51, y, 0.085)
+            self.square(MCON, start + index * 0.51, y, 0.085)
 
     def switch_taps(self, x0, x1):
         self.tap_strip(x0, x1, Y_PTAP, PSDM)
@@ -136,21 +151,23 @@ class Sheet:
         self.vline(MET2, drain, Y_MID, bus_y, 0.3)
         self.via("via2", drain, bus_y)
 
-        # gates to the bottom edge
-        self.vline(MET1, x, 0, Y_NMOS - 0.62, 0.2)
+        # Both gate lines go down to the bottom edge on metal 2, so metal 1 is free for the
+        # tap strap and the guard ring that they cross. The en via steps aside under the nfet,
+        # since an enb jog there would pass over the drain.
+        self.box(MET1, x - 0.61, Y_NMOS - 0.735, x + 0.145, Y_NMOS - 0.505)
+        self.via("via1", x - 0.45, Y_EN)
+        self.vline(MET2, x - 0.45, 0.3, Y_EN, 0.2)
+        self.pin(MET2, enable, x - 0.55, 0, x - 0.35, 0.3)
         self.via("via1", x, Y_PMOS + 0.64)
-        self.vline(MET2, x, 0, Y_PMOS + 0.64, 0.2)
-        self.label(MET1, enable, x, 0.2)
-        self.label(MET2, complement, x, 0.2)
+        self.vline(MET2, x, 0.3, Y_PMOS + 0.64, 0.2)
+        self.pin(MET2, complement, x - 0.1, 0, x + 0.1, 0.3)
 
     def dummy_switch(self, x, strap):
-        """A pair held off on its own tap; strap takes vss up to the string dummies."""
+        """A pair held off on the strapped taps; strap takes vss up to the string dummies."""
         self.place("nfet", x, Y_NMOS)
         self.place("pfet", x, Y_PMOS)
         self.box(MET1, x - 0.335, Y_PMOS - 0.68, x + 0.335, Y_NTAP + 0.145)
-        self.via("mcon", x, Y_NTAP)
         self.box(MET1, x - 0.335, Y_NMOS - 1.345, x + 0.335, Y_NMOS + 0.655)
-        self.via("mcon", x, Y_PTAP)
         self.box(MET1, x, Y_NMOS - 0.16, strap, Y_NMOS + 0.16)
         self.via("via1", strap, Y_NMOS)
 
@@ -161,6 +178,24 @@ class Sheet:
         right = max(max(columns) * pitch + half_width, via_x + 0.16)
         self.box(MET1, left, head_y[0], right, head_y[1])
         self.via("via1", via_x, via_y)
+
+
+def enclose(sheet, x0, x1, top):
+    """Guard ring, rails and the switch-row strap for a string cell whose devices lie within
+    x0..x1 and under top. Returns the cell's left and right edges."""
+    # The ring keeps 1.2 um from the n-well and every device. It is the strings' substrate tie,
+    # together with the switch-row p-tap strap that joins it at both sides.
+    left, right = snap(x0 - 1.2), snap(x1 + 1.2)
+    edge_left, edge_right = left - 0.6, right + 0.6
+    rail = (Y_NTAP - 0.3, Y_NTAP + 0.3)
+    sheet.ring(left, Y_RING, right, top, PSDM, gaps=[(left - 1, rail[0], left + 1, rail[1]), (right - 1, rail[0], right + 1, rail[1])])
+    sheet.hline(MET1, Y_PTAP, left, right, 0.29)
+
+    # vss on the ring's bottom side; vdd over the switch-row n-tap, crossing the ring's sides
+    # in its metal gaps
+    sheet.pin(MET1, "vss", edge_left, Y_RING - 0.5, edge_right, Y_RING + 0.5)
+    sheet.pin(MET1, "vdd", edge_left, rail[0], edge_right, rail[1])
+    return edge_left, edge_right
 
 
 def load_units(folder):
@@ -206,7 +241,7 @@ def main_string(units):
         head = sorted(row + end * h for h in MAIN_HEAD)
         sheet.head(columns, pitch, 1.405, head, line, row + end * MAIN_VIA)
         sheet.vline(MET2, line, Y_MID, row + end * MAIN_VIA, 0.3)
-        bus = Y_MID + BUS_RISE if tap % 2 == 0 else Y_MID - BUS_RISE
+        bus = Y_BUS_EVEN if tap % 2 == 0 else Y_BUS_ODD
         sheet.switch(line - side * 0.755, side, bus, f"en{tap}", f"enb{tap}")
     sheet.box(MET1, 15 * pitch - 1.405, ROW_A + MAIN_HEAD[0], 15 * pitch + 1.405, ROW_B - MAIN_HEAD[0])
 
@@ -220,18 +255,22 @@ def main_string(units):
                 sheet.via("via1", strap, row + end * MAIN_VIA)
     left, right = gap(0) - 0.75 * pitch - 0.6, gap(16) + 0.25 * pitch + 0.6
     sheet.switch_taps(left, right)
+    box = sheet.cell.bounding_box()
+    edge_left, edge_right = enclose(sheet, box[0][0], box[1][0], box[1][1] + 1.2)
 
-    # buses and ports
+    # The buses run above the switch row, so that no gate line passes under them, and leave
+    # at the right edge towards the followers.
     even = [line - side * 1.51 for tap, row, end, columns, line, side in taps if tap % 2 == 0]
     odd = [line - side * 1.51 for tap, row, end, columns, line, side in taps if tap % 2 == 1]
-    sheet.hline(MET3, Y_MID + BUS_RISE, min(even) - 0.2, max(even) + 0.2, 0.4)
-    sheet.hline(MET3, Y_MID - BUS_RISE, min(odd) - 0.2, max(odd) + 0.2, 0.4)
-    sheet.label(MET3, "bus_even", min(even), Y_MID + BUS_RISE)
-    sheet.label(MET3, "bus_odd", min(odd), Y_MID - BUS_RISE)
-    sheet.label(MET2, "vrefl", gap(0) - 0.46, Y_TOP + 1.0)
-    sheet.label(MET2, "vrefh", gap(0) + 0.46, Y_TOP + 1.0)
-    sheet.label(MET1, "vdd", left + 0.6, Y_PMOS)
-    sheet.label(MET1, "vss", left + 0.6, Y_NMOS)
+    for name, y, drains in (("bus_even", Y_BUS_EVEN, even), ("bus_odd", Y_BUS_ODD, odd)):
+        sheet.hline(MET3, y, min(drains) - 0.2, edge_right, 0.4)
+        sheet.pin(MET3, name, edge_right - 1.0, y - 0.2, edge_right, y + 0.2)
+
+    # references out at the left edge
+    for name, line, y in (("vrefl", gap(0) - 0.46, Y_BUS_ODD + 1.0), ("vrefh", gap(0) + 0.46, Y_BUS_ODD + 1.8)):
+        sheet.via("via2", line, y)
+        sheet.hline(MET3, y, edge_left, line + 0.2, 0.4)
+        sheet.pin(MET3, name, edge_left, y - 0.2, edge_left + 1.0, y + 0.2)
     return sheet.cell
 
 
@@ -262,7 +301,7 @@ def sub_string(units):
         head = sorted(ROW_SUB + end * h for h in SUB_HEAD)
         sheet.head(columns, pitch, 0.655, head, gap(node), ROW_SUB + end * SUB_VIA)
         sheet.vline(MET2, gap(node), Y_MID, ROW_SUB + end * SUB_VIA, 0.3)
-        sheet.switch(gap(node) + 0.755, -1, Y_MID + BUS_RISE, f"ensub{node}", f"ensubb{node}")
+        sheet.switch(gap(node) + 0.755, -1, Y_BUS_EVEN, f"ensub{node}", f"ensubb{node}")
 
     # dummy pair at each end of the switch row
     for strap, switch in ((-pitch - 0.6, gap(-1) + 0.755), (8 * pitch + 0.6, gap(9) + 0.755)):
@@ -275,26 +314,39 @@ def sub_string(units):
 
     # Hold capacitor: two units stacked in one array, so that both see the same edges, on
     # one metal 3 bottom plate (vrefl) with the top plates (vth) joined on metal 4.
-    bottom = 11.305
+    bottom = 12.805  # plates clear of the guard ring
     for index in range(2):
         sheet.place("mim", MIM_X, bottom + index * MIM_PITCH)
     sheet.box(MET4, MIM_X - 11.64, bottom + 10.91, MIM_X + 10.18, bottom + MIM_PITCH - 10.91)
     sheet.box(MET4, MIM_X + 11.535, bottom + 11.245, MIM_X + 12.015, bottom + MIM_PITCH - 11.245)
     sheet.box(MET3, MIM_X - 12.035, bottom + 11.305, MIM_X + 12.035, bottom + MIM_PITCH - 11.305)
 
-    # vth stays in the switch channel and enters the lower top plate from the left
-    entry = MIM_X - 13.535  # 1.3 um from the bottom plate and 1.5 um from capm
-    drains = [gap(node) + 1.51 for node in range(9)]
-    sheet.hline(MET3, Y_MID + BUS_RISE, min(drains) - 0.2, entry + 0.2, 0.4)
-    sheet.via("via3", entry, Y_MID + BUS_RISE)
-    sheet.hline(MET4, Y_MID + BUS_RISE, entry - 0.2, MIM_X - 11.0, 0.4)
+    # The metal 5 shield over both plates sits on vrefl, the threshold's own reference, so a
+    # wire of the level above couples to vrefl and not to vth.
+    middle = bottom + MIM_PITCH / 2
+    sheet.box(MET4, MIM_X + 11.535, middle - 0.59, MIM_X + 13.2, middle + 0.59)
+    sheet.via("via4", MIM_X + 12.61, middle)
+    sheet.box(MET5, MIM_X - 12.4, bottom - 11.7, MIM_X + 13.41, bottom + MIM_PITCH + 11.7)
 
-    sheet.label(MET3, "vth", min(drains), Y_MID + BUS_RISE)
-    sheet.label(MET3, "vrefl", MIM_X + 11.8, bottom)
-    sheet.label(MET2, "top_even", gap(0), Y_TOP + 1.0)
-    sheet.label(MET2, "top_odd", gap(8), Y_TOP + 1.0)
-    sheet.label(MET1, "vdd", left + 0.6, Y_PMOS)
-    sheet.label(MET1, "vss", left + 0.6, Y_NMOS)
+    box = sheet.cell.bounding_box()
+    top = box[1][1] + 1.2
+    edge_left, edge_right = enclose(sheet, box[0][0], box[1][0], top)
+
+    # vth runs above the switch row, clear of the gate lines, enters the lower top plate from
+    # the left, and leaves at the left edge towards the preamp
+    entry = MIM_X - 13.535  # 1.3 um from the bottom plate and 1.5 um from capm
+    sheet.hline(MET3, Y_BUS_EVEN, edge_left, entry + 0.2, 0.4)
+    sheet.via("via3", entry, Y_BUS_EVEN)
+    sheet.hline(MET4, Y_BUS_EVEN, entry - 0.2, MIM_X - 11.0, 0.4)
+    sheet.pin(MET3, "vth", edge_left, Y_BUS_EVEN - 0.2, edge_left + 1.0, Y_BUS_EVEN + 0.2)
+
+    # bottom plate out at the right edge; string ends out at the top
+    sheet.box(MET3, MIM_X + 12.0, bottom - 0.5, edge_right, bottom + 0.5)
+    sheet.pin(MET3, "vrefl", edge_right - 1.0, bottom - 0.5, edge_right, bottom + 0.5)
+    for name, node in (("top_even", 0), ("top_odd", 8)):
+        sheet.via("via2", gap(node), Y_BUS_ODD + 0.4)
+        sheet.vline(MET3, gap(node), Y_BUS_ODD + 0.2, top + 0.6, 0.4)
+        sheet.pin(MET3, name, gap(node) - 0.2, top - 0.4, gap(node) + 0.2, top + 0.6)
     return sheet.cell
 
 
