@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading the kit's model
 files and by hand calculation. A second reading of the plan later added case 9, and a
 reading of the landed first cut added cases 10 and 11, and building the control logic
 added case 12.
-A review of the drawn strings, the model and the logic added cases 13 to 15.
+A review of the drawn strings, the model and the logic added cases 13 to 15, and a review of
+the strings for integration added cases 16 to 18.
 Each fault below was found with a concrete failing case. The last column names the
 bench or row that now covers it, or the pending key where that part comes later.
 
@@ -101,8 +102,8 @@ bench or row that now covers it, or the pending key where that part comes later.
      - ``pulse_step`` is met with 0.045 mV to spare at fast on the schematic, and drawing
        the sub-string and hold capacitor changes the capacitance of vth.
      - Moderate
-     - No circuit change. The vth wire in the drawn sub-string is short, but it still
-       crosses the enb gate lines on metal 2 (2.93 fF to vth). With the strings extracted,
+     - No circuit change. The vth wire in the drawn sub-string is short. It crossed the enb
+       gate lines on metal 2 until case 18 moved it. With the strings extracted,
        ``pulse_step`` was 0.580 mV at fast, and 0.678 mV with the replica-biased preamp.
      - Rows ``pulse_step`` and ``pulse_delay`` with the drawn strings extracted, every
        corner.
@@ -143,8 +144,7 @@ bench or row that now covers it, or the pending key where that part comes later.
        source by 2 pF, and the load capacitors and a new 2 pF on each tap bus return to
        ``ref``, which the DAC ties to vrefl. The supply bench gives 0.707, 0.668 and
        0.756 mV at tt, slow and fast (``signoff sim signoff/madstep.toml supply``,
-       schematic with the strings extracted). Guard rings and strapped taps come with
-       the drawing of the remaining blocks, so the substrate path is still open.
+       schematic with the strings extracted). The substrate path is case 16.
      - Project row ``supply_ripple`` (at most 1 mV, every corner).
    * - 15
      - Smaller points. The ``tap_linearity`` text said that a tap error reaches the DNL
@@ -157,3 +157,40 @@ bench or row that now covers it, or the pending key where that part comes later.
      - Both texts were corrected, the SDC loads were taken from the decoder cells'
        inputs, and the bench echoes each tap's deviation from its ideal level.
      - Row ``flow_setup`` with the new loads (5.709 ns), and the model bench.
+   * - 16
+     - Both strings sat on bare substrate with no guard ring. Their only substrate tie was
+       the li tap strip of the switch row, about 3.25 kOhm end to end and reached by one
+       contact at each end. An AC run of the extracted cells with the substrate driven on
+       its own put 4.1 % of it on vth at 10 MHz (sub-string, node 4) and 6.5 % on
+       bus_even.
+     - Serious
+     - Each string is enclosed in a p-tap guard ring with a contact every 0.51 um, and both
+       tap strips of the switch row are strapped on metal 1 at every contact and joined to
+       the ring at both ends. The ring's bottom side lies under the vss rail. Magic's
+       extraction joins the substrate to vss, so the substrate AC run was not repeated on
+       the new cells, and no bench drives the substrate apart from vss.
+     - ``drc`` and ``lvs`` of both string configurations, which draw and extract the ring
+       and the straps.
+   * - 17
+     - The strings had no LEF, their ports were labels in mid-cell, vdd and vss were small
+       boxes on one dummy, and nothing covered the MIM top plate (vth). A 1.6 um metal 5
+       wire crossing the 21.8 um plate couples about 6 fF into vth, and one 1.8 V edge on
+       it moves the threshold by about 5 mV.
+     - Serious
+     - Every port is a pin shape at the cell edge. The gate lines leave at the bottom edge
+       on metal 2, the buses, vth and the references at the sides on metal 3, and the
+       string ends at the top. vdd and vss are metal 1 rails across each cell. A metal 5
+       shield on vrefl covers both plates of the hold capacitor, which raised the
+       extracted vth-to-vrefl wiring from 90 to 162 fF. ``make layout`` writes a LEF of
+       each cell with Magic, with every shape other than the pins as obstruction.
+     - ``lef`` of both string configurations, which list the LEF.
+   * - 18
+     - The enb lines on metal 2 ran under vth and the buses, with 2.93 fF from the enb
+       lines to vth.
+     - Moderate
+     - vth and both buses run on metal 3 above the switch row, where no gate line goes, and
+       both gate lines leave at the bottom edge on metal 2. The extracted enb-to-vth
+       capacitance is now 3.56 fF. It is each switch's own gate-to-drain coupling at the
+       device and along its drain line, no longer a crossing, and only the switches that
+       change state put charge on vth.
+     - Rows ``pulse_step`` and ``settle`` with the strings extracted.

@@ -130,3 +130,15 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
   - The same circuit with a doubled pair (580/0.35 each) gave 1.70 mV (comparator 1.54 mV), but its delay rose to 3.25 ns at slow (`signoff sim signoff/madstep.toml delay --corner slow`), with pulse_step at 0.594 mV at fast.
 - **Cause:** the lvt PMOS pair sets a floor. The kit gives it 10.9 mV.um per device, so 100 um2 each is 1.53 mV of input offset on its own, and the DAC adds 0.90 mV in these draws. By the kit's linear sensitivities the rest of the landed preamp adds 0.31 mV for each mirror device, 0.60 mV for the second stage, 0.58 mV for its replica and 0.2 mV for each load device, 1.82 mV in all. The draws of these 30 samples fall on other devices when devices are added, which is why the first two attempts came out higher than that estimate. A doubled pair doubles the drain capacitance on n1 and the kick on vth, and a MIM of 8 to 18 fF from n1 to vth cancelled the kick at one corner only (scratch runs), because the swing of n1 before a crossing differs by corner.
 - **Fix:** none. A lower pair sigma needs a pair of at least 200 um2 each together with a faster first stage, or a trim.
+
+## Contacts off the grid in the strings' guard ring
+
+- **Failed:** the first drawing of the guard rings gave 48 licon and mcon width errors and 8 mcon spacing errors in KLayout and Magic (`signoff run signoff/madstep_substring.toml --only drawn`), and one psdm spacing error between the ring and the switch row's p-tap.
+- **Cause:** the ring placed each contact at a centre off the 5 nm grid, and each corner was then snapped on its own, so some cuts came out 0.165 um wide. The dummy switches kept their own tap contacts beside the new strap contacts, and the ring's implant lay 0.34 um from the strip's.
+- **Fix:** contact centres are snapped before the cut is drawn, the dummy switches use the strap's contacts, and the ring's bottom side moved 0.1 um down.
+
+## Gate line jog over the switch drain
+
+- **Failed:** with both gate lines moved to metal 2, the extracted capacitance from the enb lines to vth rose from 2.93 to 4.10 fF, though vth no longer crossed any of them (`signoff extract signoff/madstep_substring.toml`).
+- **Cause:** enb stepped aside of the en via under the nfet, and the step ran over the nfet's drain contact, which is vth.
+- **Fix:** the en via steps aside instead, on metal 1 under the gate contact, and enb runs straight down. The capacitance is 3.56 fF, each switch's own gate-to-drain coupling along its drain line.
