@@ -22,6 +22,232 @@ def load_units(folder):
 
 
 # FOLLOWER OTA
+UNITS += ["ota_pair", "ota_tail", "ota_mirror", "ota_res", "mim"]
+
+OTA_PAIR_PITCH = 5.6
+OTA_TAIL_PITCH = 3.6
+OTA_STRIPE = {"ota_pair": 2.29, "ota_tail": 1.29, "ota_mirror": 2.29}  # outer source and drain lines
+OTA_PAD = 10.14  # gate contact row of the pair
+OTA_MIM_PITCH = (26.4, 23.9)  # every bottom plate 1.2 um clear of the next, filled where they share ref
+OTA_MIM_ORIGIN = (24.78, 14.5)
+OTA_Y_MIRROR = 110.0
+OTA_Y_PAIR = 132.5
+OTA_X_PAIR_RING = 23.0
+OTA_RES_X = 31.0
+OTA_RES_Y = 101.0
+OTA_RES_PITCH = 1.6
+OTA_TOP = 150.0
+OTA_RIGHT = 181.56
+
+
+def ota_stack(sheet, x, y, top):
+    """Cuts from metal 1 up to metal TOP at one point."""
+    for stack in ("via1", "via2", "via3")[: top - 1]:
+        sheet.via(stack, x, y)
+
+
+def ota_dummy(sheet, x, y, reach, unit):
+    """Gate, source and drain of an end finger on one metal 1 plate, run out to its tap ring."""
+    stripe = OTA_STRIPE[unit] + 0.115
+    if unit == "ota_mirror":
+        sheet.box(MET1, x - stripe, y - 6.235, x + stripe, y + 6.155)
+        sheet.box(MET1, x - 0.5, y, x + 0.5, reach)
+    else:
+        sheet.box(MET1, x - stripe, y - 10.18, x + stripe, y + 10.255)
+        sheet.box(MET1, x, y - 0.5, reach, y + 0.5)
+
+
+def follower_ota(units):
+    sheet = Sheet("madstep_ota5t", units)
+    y_pair, y_mirror = OTA_Y_PAIR, OTA_Y_MIRROR
+    pitch_x, pitch_y = OTA_MIM_PITCH
+
+    # INPUT PAIR
+    # Twenty active units in ABBA order, so that XM1 and XM2 share one centroid under a gradient
+    # along the row, with a dummy unit at each end so that the end fingers see the same etch.
+    ring_left = OTA_X_PAIR_RING
+    pair_x = [ring_left + 3.19 + index * OTA_PAIR_PITCH for index in range(22)]
+    ring_right = pair_x[-1] + 3.19
+    centre = (pair_x[0] + pair_x[-1]) / 2
+    sides = ["ABBA"[index % 4] for index in range(20)]
+    for x in pair_x:
+        sheet.place("ota_pair", x, y_pair)
+    sheet.ring(ring_left, y_pair - 11.5, ring_right, y_pair + 11.5, NSDM)  # the tie of the well node
+    sheet.box(NWELL, ring_left - 0.5, y_pair - 12.0, ring_right + 0.5, y_pair + 12.0)
+    ota_dummy(sheet, pair_x[0], y_pair, ring_left, "ota_pair")
+    ota_dummy(sheet, pair_x[-1], y_pair, ring_right, "ota_pair")
+
+    y_tail, y_d1, y_out, y_inn = y_pair - 7.0, y_pair - 2.0, y_pair + 3.0, y_pair + 13.0
+    for x, side in zip(pair_x[1:-1], sides):
+        for sign in (-1, 1):
+            sheet.via("via1", x + sign * 2.29, y_tail)
+        sheet.via("via1", x, y_d1 if side == "A" else y_out)
+        sheet.box(MET1, x - 2.125, y_pair + 10.025, x + 2.125, y_pair + 10.255)
+        sheet.via("via1", x, y_pair + OTA_PAD)
+        if side == "A":
+            sheet.via("via2", x, y_pair + OTA_PAD)
+        else:
+            sheet.vline(MET2, x, y_pair + OTA_PAD, y_inn, 0.3)
+    a_units = [x for x, side in zip(pair_x[1:-1], sides) if side == "A"]
+    b_units = [x for x, side in zip(pair_x[1:-1], sides) if side == "B"]
+    sheet.hline(MET2, y_d1, a_units[0] - 0.25, a_units[-1] + 0.25, 0.5)
+    sheet.hline(MET2, y_out, b_units[0] - 0.25, b_units[-1] + 0.25, 0.5)
+    sheet.hline(MET3, y_pair + OTA_PAD, 0, a_units[-1] + 0.2, 0.4)
+    sheet.hline(MET2, y_inn, 0, b_units[-1] + 0.15, 0.4)
+    sheet.pin(MET3, "inp", 0, y_pair + OTA_PAD - 0.2, 1.0, y_pair + OTA_PAD + 0.2)
+    sheet.pin(MET2, "inn", 0, y_inn - 0.2, 1.0, y_inn + 0.2)
+
+    # TAIL
+    # Eight units of the bias block's diode in their own vdd well beside the pair.
+    tail_left = ring_right + 2.4  # the two wells 1.4 um apart
+    tail_x = [tail_left + 2.19 + index * OTA_TAIL_PITCH for index in range(8)]
+    tail_right = tail_x[-1] + 2.19
+    for x in tail_x:
+        sheet.place("ota_tail", x, y_pair - 5.0)
+        for sign in (-1, 1):
+            sheet.box(MET1, x + sign * 1.29 - 0.115, y_pair - 11.5, x + sign * 1.29 + 0.115, y_pair - 10.18)
+        sheet.via("via1", x, y_tail)
+    sheet.ring(tail_left, y_pair - 11.5, tail_right, y_pair + 11.5, NSDM)
+    sheet.box(NWELL, tail_left - 0.5, y_pair - 12.0, tail_right + 0.5, y_pair + 12.0)
+    sheet.box(MET1, tail_x[0] - 1.125, y_pair + 0.025, tail_x[-1] + 1.125, y_pair + 0.255)
+    sheet.hline(MET2, y_tail, pair_x[1] - 2.5, tail_x[-1] + 0.25, 0.5)
+
+    # MIRROR
+    # XM3 and XM4 in ABBA order under the middle of the pair, dummies at the ends.
+    mirror_x = [centre + (index - 2.5) * OTA_PAIR_PITCH for index in range(6)]
+    mirror_left, mirror_right = mirror_x[0] - 3.19, mirror_x[-1] + 3.19
+    mirror_top = y_mirror + 7.3
+    for x in mirror_x:
+        sheet.place("ota_mirror", x, y_mirror)
+    sheet.ring(mirror_left, y_mirror - 7.3, mirror_right, mirror_top, PSDM)
+    ota_dummy(sheet, mirror_x[0], y_mirror, mirror_top, "ota_mirror")
+    ota_dummy(sheet, mirror_x[-1], y_mirror, mirror_top, "ota_mirror")
+    y_gate = y_mirror - 6.28
+    sheet.box(MET1, mirror_x[1] - 2.125, y_mirror - 6.55, mirror_x[4] + 2.125, y_mirror - 6.005)
+    for x, side in zip(mirror_x[1:5], "ABBA"):
+        for sign in (-1, 1):
+            sheet.box(MET1, x + sign * 2.29 - 0.115, y_mirror + 6.0, x + sign * 2.29 + 0.115, mirror_top)
+        if side == "A":
+            sheet.box(MET1, x - 0.115, y_mirror - 6.1, x + 0.115, y_mirror - 5.8)
+        else:
+            sheet.via("via1", x, y_mirror + 2.0)
+
+    # d1 and out down from the pair
+    x_d1 = mirror_x[1] - 1.145
+    ota_stack(sheet, x_d1, y_gate, 3)
+    sheet.via("via2", x_d1, y_d1)
+    sheet.vline(MET3, x_d1, y_gate, y_d1, 0.4)
+    x_out = mirror_x[2] - 2.2
+    sheet.via("via2", x_out, y_mirror + 2.0)
+    sheet.via("via2", x_out, y_out)
+    sheet.vline(MET3, x_out, y_mirror + 2.0, y_out, 0.4)
+
+    # CAPACITOR ARRAY
+    # Seven units in the middle two rows of a 6 x 4 array, with dummies all round so that every
+    # unit sees the same neighbours. Each column's top plates meet in the gap between the
+    # middle rows and leave upwards on metal 4 beside the column, clear of the bottom contacts.
+    x0, y0 = OTA_MIM_ORIGIN
+    columns = [x0 + index * pitch_x for index in range(6)]
+    rows = [y0 + index * pitch_y for index in range(4)]
+    mirrored = 3  # the well column, flipped so that its tail contacts face a free channel
+    nets = {(1, 1): "out", (1, 2): "out", (2, 1): "inp", (2, 2): "inp", (3, 1): "well", (3, 2): "well", (4, 1): "out"}
+    for column, x in enumerate(columns):
+        for row, y in enumerate(rows):
+            flip = -1 if column == mirrored else 1
+            if flip < 0:
+                sheet.cell.add(gdstk.Reference(units["mim"], (x, y), rotation=3.141592653589793, x_reflection=True))
+            else:
+                sheet.place("mim", x, y)
+            if (column, row) not in nets:
+                sheet.box(MET4, x + flip * 10.0, y - 5.0, x + flip * 11.7, y + 5.0)  # dummy top plate on ref
+
+    gap = rows[1] + 11.95
+    for column in (1, 2, 3):
+        left, right = (-10.18, 11.64) if column == mirrored else (-11.64, 10.18)
+        sheet.box(MET4, columns[column] + left, rows[1] + 10.9, columns[column] + right, rows[2] - 10.9)
+    sheet.box(MET4, columns[4] + 8.0, rows[1] + 10.9, columns[4] + 10.18, gap + 0.3)
+    channels = {
+        "out_left": columns[1] + 13.1,
+        "inp": columns[3] - 13.835,
+        "tail": columns[3] - 12.885,
+        "well": columns[3] + 13.2,
+        "out_right": columns[4] + 13.1,
+    }
+    for name, column in (("out_left", 1), ("inp", 2), ("well", 3), ("out_right", 4)):
+        start = columns[column] + (11.64 if column == mirrored else 10.18) - 0.5
+        sheet.hline(MET4, gap, start, channels[name] + 0.2, 0.6)
+    for row in (1, 2):
+        sheet.box(MET4, channels["tail"] - 0.2, rows[row] - 5.0, columns[3] - 11.6, rows[row] + 5.0)
+    array_top = rows[3] + 11.305
+
+    # risers to the amplifier
+    sheet.vline(MET4, channels["out_left"], gap - 0.3, y_mirror + 2.2, 0.4)
+    sheet.vline(MET4, channels["out_right"], gap - 0.3, y_mirror + 2.2, 0.4)
+    for name in ("out_left", "out_right"):
+        sheet.via("via3", channels[name], y_mirror + 2.0)
+        sheet.via("via2", channels[name], y_mirror + 2.0)
+    sheet.vline(MET4, channels["inp"], gap - 0.3, y_pair + OTA_PAD + 0.2, 0.4)
+    sheet.via("via3", channels["inp"], y_pair + OTA_PAD)
+    sheet.vline(MET4, channels["tail"], rows[1] - 5.0, y_tail + 0.2, 0.4)
+    sheet.via("via3", channels["tail"], y_tail)
+    sheet.via("via2", channels["tail"], y_tail)
+    sheet.vline(MET4, channels["well"], gap - 0.3, y_pair - 11.3, 0.4)
+    ota_stack(sheet, channels["well"], y_pair - 11.5, 4)
+    sheet.hline(MET2, y_mirror + 2.0, channels["out_left"] - 0.3, OTA_RIGHT, 0.5)
+    sheet.pin(MET2, "out", OTA_RIGHT - 1.0, y_mirror + 1.75, OTA_RIGHT, y_mirror + 2.25)
+
+    # Bottom plates: one metal 3 plate on ref under every unit but the two well units, which
+    # share a tail plate inside a clearance of at least 1.2 um.
+    outline = (columns[0] - 12.035, rows[0] - 11.305, columns[-1] + 12.035, array_top)
+    hole = (columns[3] - 14.365, rows[1] - 12.595, columns[3] + 14.365, rows[2] + 12.595)
+    sheet.box(MET3, outline[0], outline[1], hole[0], outline[3])
+    sheet.box(MET3, hole[2], outline[1], outline[2], outline[3])
+    sheet.box(MET3, hole[0], outline[1], hole[2], hole[1])
+    sheet.box(MET3, hole[0], hole[3], hole[2], outline[3])
+    sheet.box(MET3, columns[3] - 12.035, rows[1], columns[3] + 12.035, rows[2])
+    sheet.pin(MET3, "ref", columns[0] - 0.5, 0, columns[0] + 0.5, outline[1] + 0.5)
+
+    # The top plates carry the well, the tap bus and the output, so a metal 5 plate on ref covers
+    # the whole array, tied through the corner dummies.
+    sheet.box(MET5, *outline)
+    for column in (0, 5):
+        for row in (0, 3):
+            flip = -1 if column == mirrored else 1
+            sheet.via("via4", columns[column] - flip * 2.0, rows[row])
+
+    # WELL RESISTOR
+    # Ten 50 um units in series, laid across, with a dummy line above and below on vss.
+    res_y = [OTA_RES_Y + index * OTA_RES_PITCH for index in range(12)]
+    for y in res_y:
+        sheet.cell.add(gdstk.Reference(units["ota_res"], (OTA_RES_X, y), rotation=3.141592653589793 / 2))
+    sheet.box((86, 20), OTA_RES_X - 27.28, res_y[0] - 0.635, OTA_RES_X + 27.28, res_y[-1] + 0.635)
+    for y in (res_y[0], res_y[-1]):
+        sheet.box(MET1, 0.6, y - 0.15, OTA_RES_X + 27.05, y + 0.15)
+    for index in range(9):
+        side = -1 if index % 2 == 0 else 1
+        lower, upper = res_y[index + 1], res_y[index + 2]
+        sheet.box(MET1, OTA_RES_X + side * 24.945, lower - 0.125, OTA_RES_X + side * 27.05, upper + 0.125)
+    res_end = OTA_RES_X + 26.0
+    sheet.via("via1", res_end, res_y[10])
+    sheet.vline(MET2, res_end, res_y[10], y_pair - 11.5, 0.3)
+    sheet.via("via1", res_end, y_pair - 11.5)
+    ota_stack(sheet, res_end, res_y[1], 4)
+    sheet.vline(MET4, res_end, res_y[1] - 0.2, OTA_TOP - 0.5, 0.4)
+    ota_stack(sheet, res_end, OTA_TOP - 0.5, 4)
+
+    # SUPPLIES AND OUTER RING
+    sheet.ring(0.6, 0.6, OTA_RIGHT - 0.6, OTA_TOP - 2.5, PSDM)
+    sheet.rails(0, OTA_RIGHT, 0.5, OTA_TOP - 0.5)
+    sheet.via("via1", mirror_left + 1.0, y_mirror - 7.3)
+    sheet.vline(MET2, mirror_left + 1.0, 0.6, y_mirror - 7.3, 0.3)
+    sheet.via("via1", mirror_left + 1.0, 0.6)
+    sheet.via("via1", tail_left + 1.0, y_pair + 11.5)
+    sheet.vline(MET2, tail_left + 1.0, y_pair + 11.5, OTA_TOP - 0.5, 0.3)
+    sheet.via("via1", tail_left + 1.0, OTA_TOP - 0.5)
+    sheet.via("via1", tail_x[-1], y_pair + 0.14)
+    sheet.hline(MET2, y_pair + 0.14, tail_x[-1], OTA_RIGHT, 0.4)
+    sheet.pin(MET2, "vbp", OTA_RIGHT - 1.0, y_pair - 0.06, OTA_RIGHT, y_pair + 0.34)
+    return sheet.cell
 
 
 # PREAMP
@@ -34,6 +260,7 @@ def load_units(folder):
 
 
 BLOCKS = []  # the draw functions above
+BLOCKS += [follower_ota]
 
 
 def main():
