@@ -26,7 +26,6 @@ UNITS += ["ota_pair", "ota_tail", "ota_mirror", "ota_res", "mim"]
 
 OTA_PAIR_PITCH = 5.6
 OTA_TAIL_PITCH = 3.6
-OTA_STRIPE = {"ota_pair": 2.29, "ota_tail": 1.29, "ota_mirror": 2.29}  # outer source and drain lines
 OTA_PAD = 10.14  # gate contact row of the pair
 OTA_MIM_PITCH = (26.4, 23.9)  # every bottom plate 1.2 um clear of the next, filled where they share ref
 OTA_MIM_ORIGIN = (24.78, 14.5)
@@ -38,22 +37,25 @@ OTA_RES_Y = 101.0
 OTA_RES_PITCH = 1.6
 OTA_TOP = 150.0
 OTA_RIGHT = 181.56
+OTA_HALF_TURN = 3.141592653589793
+OTA_RPM = (86, 20)  # poly resistor implant
 
 
-def ota_stack(sheet, x, y, top):
-    """Cuts from metal 1 up to metal TOP at one point."""
-    for stack in ("via1", "via2", "via3")[: top - 1]:
-        sheet.via(stack, x, y)
+def ota_stack(sheet, x, y, bottom, top):
+    """Cuts from metal BOTTOM up to metal TOP at one point."""
+    for level in range(bottom, top):
+        sheet.via(f"via{level}", x, y)
+        if level > bottom and level == 3:
+            sheet.square(MET3, x, y, 0.25)  # a bare via2 and via3 landing is under the metal 3 area rule
 
 
-def ota_dummy(sheet, x, y, reach, unit):
-    """Gate, source and drain of an end finger on one metal 1 plate, run out to its tap ring."""
-    stripe = OTA_STRIPE[unit] + 0.115
-    if unit == "ota_mirror":
-        sheet.box(MET1, x - stripe, y - 6.235, x + stripe, y + 6.155)
+def ota_dummy(sheet, x, y, reach, mirror):
+    """Gate, source and drain of an end unit on one metal 1 plate, run out to its tap ring."""
+    if mirror:
+        sheet.box(MET1, x - 2.405, y - 6.235, x + 2.405, y + 6.155)
         sheet.box(MET1, x - 0.5, y, x + 0.5, reach)
     else:
-        sheet.box(MET1, x - stripe, y - 10.18, x + stripe, y + 10.255)
+        sheet.box(MET1, x - 2.405, y - 10.18, x + 2.405, y + 10.255)
         sheet.box(MET1, x, y - 0.5, reach, y + 0.5)
 
 
@@ -73,9 +75,9 @@ def follower_ota(units):
     for x in pair_x:
         sheet.place("ota_pair", x, y_pair)
     sheet.ring(ring_left, y_pair - 11.5, ring_right, y_pair + 11.5, NSDM)  # the tie of the well node
-    sheet.box(NWELL, ring_left - 0.5, y_pair - 12.0, ring_right + 0.5, y_pair + 12.0)
-    ota_dummy(sheet, pair_x[0], y_pair, ring_left, "ota_pair")
-    ota_dummy(sheet, pair_x[-1], y_pair, ring_right, "ota_pair")
+    sheet.box(NWELL, ring_left - 0.5, y_pair - 12.0, ring_right + 0.5, y_pair + 12.0)  # joins the units' wells
+    ota_dummy(sheet, pair_x[0], y_pair, ring_left, False)
+    ota_dummy(sheet, pair_x[-1], y_pair, ring_right, False)
 
     y_tail, y_d1, y_out, y_inn = y_pair - 7.0, y_pair - 2.0, y_pair + 3.0, y_pair + 13.0
     for x, side in zip(pair_x[1:-1], sides):
@@ -113,15 +115,16 @@ def follower_ota(units):
     sheet.hline(MET2, y_tail, pair_x[1] - 2.5, tail_x[-1] + 0.25, 0.5)
 
     # MIRROR
-    # XM3 and XM4 in ABBA order under the middle of the pair, dummies at the ends.
+    # XM3 and XM4 in ABBA order with a dummy at each end, centred under the pair so that the
+    # pair and the mirror share one axis of symmetry.
     mirror_x = [centre + (index - 2.5) * OTA_PAIR_PITCH for index in range(6)]
     mirror_left, mirror_right = mirror_x[0] - 3.19, mirror_x[-1] + 3.19
     mirror_top = y_mirror + 7.3
     for x in mirror_x:
         sheet.place("ota_mirror", x, y_mirror)
     sheet.ring(mirror_left, y_mirror - 7.3, mirror_right, mirror_top, PSDM)
-    ota_dummy(sheet, mirror_x[0], y_mirror, mirror_top, "ota_mirror")
-    ota_dummy(sheet, mirror_x[-1], y_mirror, mirror_top, "ota_mirror")
+    ota_dummy(sheet, mirror_x[0], y_mirror, mirror_top, True)
+    ota_dummy(sheet, mirror_x[-1], y_mirror, mirror_top, True)
     y_gate = y_mirror - 6.28
     sheet.box(MET1, mirror_x[1] - 2.125, y_mirror - 6.55, mirror_x[4] + 2.125, y_mirror - 6.005)
     for x, side in zip(mirror_x[1:5], "ABBA"):
@@ -134,7 +137,7 @@ def follower_ota(units):
 
     # d1 and out down from the pair
     x_d1 = mirror_x[1] - 1.145
-    ota_stack(sheet, x_d1, y_gate, 3)
+    ota_stack(sheet, x_d1, y_gate, 1, 3)
     sheet.via("via2", x_d1, y_d1)
     sheet.vline(MET3, x_d1, y_gate, y_d1, 0.4)
     x_out = mirror_x[2] - 2.2
@@ -150,15 +153,15 @@ def follower_ota(units):
     columns = [x0 + index * pitch_x for index in range(6)]
     rows = [y0 + index * pitch_y for index in range(4)]
     mirrored = 3  # the well column, flipped so that its tail contacts face a free channel
-    nets = {(1, 1): "out", (1, 2): "out", (2, 1): "inp", (2, 2): "inp", (3, 1): "well", (3, 2): "well", (4, 1): "out"}
+    active = {(1, 1): "out", (1, 2): "out", (2, 1): "inp", (2, 2): "inp", (3, 1): "well", (3, 2): "well", (4, 1): "out"}
     for column, x in enumerate(columns):
         for row, y in enumerate(rows):
             flip = -1 if column == mirrored else 1
             if flip < 0:
-                sheet.cell.add(gdstk.Reference(units["mim"], (x, y), rotation=3.141592653589793, x_reflection=True))
+                sheet.cell.add(gdstk.Reference(units["mim"], (x, y), rotation=OTA_HALF_TURN, x_reflection=True))
             else:
                 sheet.place("mim", x, y)
-            if (column, row) not in nets:
+            if (column, row) not in active:
                 sheet.box(MET4, x + flip * 10.0, y - 5.0, x + flip * 11.7, y + 5.0)  # dummy top plate on ref
 
     gap = rows[1] + 11.95
@@ -168,7 +171,7 @@ def follower_ota(units):
     sheet.box(MET4, columns[4] + 8.0, rows[1] + 10.9, columns[4] + 10.18, gap + 0.3)
     channels = {
         "out_left": columns[1] + 13.1,
-        "inp": columns[3] - 13.835,
+        "inp": columns[3] - 13.735,  # 0.4 um from the strips that join a large plate
         "tail": columns[3] - 12.885,
         "well": columns[3] + 13.2,
         "out_right": columns[4] + 13.1,
@@ -184,15 +187,13 @@ def follower_ota(units):
     sheet.vline(MET4, channels["out_left"], gap - 0.3, y_mirror + 2.2, 0.4)
     sheet.vline(MET4, channels["out_right"], gap - 0.3, y_mirror + 2.2, 0.4)
     for name in ("out_left", "out_right"):
-        sheet.via("via3", channels[name], y_mirror + 2.0)
-        sheet.via("via2", channels[name], y_mirror + 2.0)
+        ota_stack(sheet, channels[name], y_mirror + 2.0, 2, 4)
     sheet.vline(MET4, channels["inp"], gap - 0.3, y_pair + OTA_PAD + 0.2, 0.4)
     sheet.via("via3", channels["inp"], y_pair + OTA_PAD)
     sheet.vline(MET4, channels["tail"], rows[1] - 5.0, y_tail + 0.2, 0.4)
-    sheet.via("via3", channels["tail"], y_tail)
-    sheet.via("via2", channels["tail"], y_tail)
+    ota_stack(sheet, channels["tail"], y_tail, 2, 4)
     sheet.vline(MET4, channels["well"], gap - 0.3, y_pair - 11.3, 0.4)
-    ota_stack(sheet, channels["well"], y_pair - 11.5, 4)
+    ota_stack(sheet, channels["well"], y_pair - 11.5, 1, 4)
     sheet.hline(MET2, y_mirror + 2.0, channels["out_left"] - 0.3, OTA_RIGHT, 0.5)
     sheet.pin(MET2, "out", OTA_RIGHT - 1.0, y_mirror + 1.75, OTA_RIGHT, y_mirror + 2.25)
 
@@ -219,8 +220,8 @@ def follower_ota(units):
     # Ten 50 um units in series, laid across, with a dummy line above and below on vss.
     res_y = [OTA_RES_Y + index * OTA_RES_PITCH for index in range(12)]
     for y in res_y:
-        sheet.cell.add(gdstk.Reference(units["ota_res"], (OTA_RES_X, y), rotation=3.141592653589793 / 2))
-    sheet.box((86, 20), OTA_RES_X - 27.28, res_y[0] - 0.635, OTA_RES_X + 27.28, res_y[-1] + 0.635)
+        sheet.cell.add(gdstk.Reference(units["ota_res"], (OTA_RES_X, y), rotation=OTA_HALF_TURN / 2))
+    sheet.box(OTA_RPM, OTA_RES_X - 27.28, res_y[0] - 0.635, OTA_RES_X + 27.28, res_y[-1] + 0.635)
     for y in (res_y[0], res_y[-1]):
         sheet.box(MET1, 0.6, y - 0.15, OTA_RES_X + 27.05, y + 0.15)
     for index in range(9):
@@ -231,9 +232,9 @@ def follower_ota(units):
     sheet.via("via1", res_end, res_y[10])
     sheet.vline(MET2, res_end, res_y[10], y_pair - 11.5, 0.3)
     sheet.via("via1", res_end, y_pair - 11.5)
-    ota_stack(sheet, res_end, res_y[1], 4)
+    ota_stack(sheet, res_end, res_y[1], 1, 4)
     sheet.vline(MET4, res_end, res_y[1] - 0.2, OTA_TOP - 0.5, 0.4)
-    ota_stack(sheet, res_end, OTA_TOP - 0.5, 4)
+    ota_stack(sheet, res_end, OTA_TOP - 0.5, 1, 4)
 
     # SUPPLIES AND OUTER RING
     sheet.ring(0.6, 0.6, OTA_RIGHT - 0.6, OTA_TOP - 2.5, PSDM)
