@@ -115,8 +115,8 @@ def follower_ota(units):
     sheet.hline(MET2, y_tail, pair_x[1] - 2.5, tail_x[-1] + 0.25, 0.5)
 
     # MIRROR
-    # XM3 and XM4 in ABBA order with a dummy at each end, centred under the pair so that the
-    # pair and the mirror share one axis of symmetry.
+    # XM3 and XM4 in ABBA order with a dummy at each end, centred under the pair, so that a
+    # gradient along the rows moves both halves of the mirror alike, as it does the pair.
     mirror_x = [centre + (index - 2.5) * OTA_PAIR_PITCH for index in range(6)]
     mirror_left, mirror_right = mirror_x[0] - 3.19, mirror_x[-1] + 3.19
     mirror_top = y_mirror + 7.3
@@ -217,7 +217,8 @@ def follower_ota(units):
             sheet.via("via4", columns[column] - flip * 2.0, rows[row])
 
     # WELL RESISTOR
-    # Ten 50 um units in series, laid across, with a dummy line above and below on vss.
+    # Ten 50 um units in series, laid across, with a dummy line above and below on vss so that
+    # the end units see the same neighbours in etch.
     res_y = [OTA_RES_Y + index * OTA_RES_PITCH for index in range(12)]
     for y in res_y:
         sheet.cell.add(gdstk.Reference(units["ota_res"], (OTA_RES_X, y), rotation=OTA_HALF_TURN / 2))
