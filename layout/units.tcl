@@ -20,7 +20,7 @@ unit madstep_unit_pfet sky130_fd_pr__pfet_01v8 {w 1 l 0.15 guard 0 topc 1 botc 0
 unit madstep_unit_mim sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21}
 
 # FOLLOWER OTA
-# One finger pair each, so that the script can interleave the devices finger by finger.
+# Two fingers each and no guard ring, since the script interleaves the units and draws the tap rings.
 unit madstep_unit_ota_pair sky130_fd_pr__pfet_01v8_lvt {w 20 l 2 nf 2 guard 0 topc 1 botc 0}
 unit madstep_unit_ota_tail sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 2 guard 0 topc 1 botc 0}
 unit madstep_unit_ota_mirror sky130_fd_pr__nfet_01v8_lvt {w 12 l 2 nf 2 guard 0 topc 0 botc 1}
