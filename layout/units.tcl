@@ -22,6 +22,14 @@ unit madstep_unit_mim sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21}
 # FOLLOWER OTA
 
 # PREAMP
+# Two fingers on a shared drain each, with the gate contact on top only, so that a mirrored
+# copy gives a row a second gate bus along its bottom.
+unit madstep_unit_preamp_pair sky130_fd_pr__pfet_01v8_lvt {w 14.5 l 0.35 nf 2 guard 0 topc 1 botc 0}
+unit madstep_unit_preamp_tail sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 2 guard 0 topc 1 botc 0}
+unit madstep_unit_preamp_mirror sky130_fd_pr__nfet_01v8_lvt {w 10 l 3 nf 2 guard 0 topc 1 botc 0}
+unit madstep_unit_preamp_stage_n sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.5 nf 2 guard 0 topc 1 botc 0}
+unit madstep_unit_preamp_stage_p sky130_fd_pr__pfet_01v8 {w 4 l 1 nf 2 guard 0 topc 1 botc 0}
+unit madstep_unit_preamp_clamp sky130_fd_pr__res_high_po_1p41 {l 50.94 guard 0}
 
 # OUTPUT STAGE
 

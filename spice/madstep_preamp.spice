@@ -18,6 +18,4 @@ XM5 out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 p
 XM7 r d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ full-size replica, 0.6 mV of sigma against 0.8 mV at half size
 XM8 r r vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ strong inversion, so its mismatch counts little against M5
 XM6 out r vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Cw_n1 n1 vss 5f $ estimated wire
-Cw_out out vss 5f $ estimated wire
 .ends madstep_preamp
