@@ -10,6 +10,7 @@ import gdstk
 
 from draw_dac import Sheet, write  # noqa: F401  (the helpers that every block shares)
 from draw_dac import MET1, MET2, MET3, MET4, MET5, NWELL, PSDM, NSDM  # noqa: F401
+from draw_dac import TAP, LI
 
 UNITS = []  # unit devices that the blocks below read, written by layout/units.tcl
 
@@ -44,14 +45,15 @@ CLAMP_PITCH = 3.0
 Y_STAGE_N = 14.5
 Y_MIRROR = 23.5
 Y_PAIR = 41.3
-Y_TAIL = 55.2
-Y_STAGE_P = 63.9
+Y_WELL_TAP = 49.9  # n-tap line between the pair and the tail
+Y_TAIL = 56.3
+Y_STAGE_P = 65.0
 
 # tap rings, as (x, y0, y1) of their centre lines
-RING_CELL = (31.0, 0.0, 69.1)
+RING_CELL = (31.0, 0.0, 70.2)
 RING_NMOS = (29.5, 1.5, 30.0)
-RING_WELL = (23.5, 32.1, 67.5)
-Y_VDD = 70.1
+RING_WELL = (23.5, 32.1, 68.6)
+Y_VDD = 71.2
 TOP = Y_VDD + 0.5
 
 # metal 3 trunks
@@ -168,7 +170,7 @@ def preamp(units):
     for side in (-1, 1):
         sheet.via("via1", side * x_nmos, y_vss_n)
     gate_tap(sheet, 4.3, y_gate_m5, TRUNK["n1"])
-    gate_tap(sheet, -1.5, y_gate_m7, TRUNK["d1"])
+    gate_tap(sheet, 0.0, y_gate_m7, TRUNK["d1"])
 
     # MIRROR
     # ABBA on the pair's axis, with a dummy at each end.
@@ -239,6 +241,13 @@ def preamp(units):
     sheet.ring(-x_nmos, RING_NMOS[1], x_nmos, RING_NMOS[2], PSDM)
     sheet.ring(-x_well, RING_WELL[1], x_well, RING_WELL[2], NSDM)
     sheet.box(NWELL, -x_well - 0.6, RING_WELL[1] - 0.6, x_well + 0.6, RING_WELL[2] + 0.6)
+
+    # The tail sits over 15 um from the ring (LU.3), so an n-tap line runs under it. Its
+    # contacts stop short of the ring's, and bare tap joins the two.
+    sheet.tap_strip(-x_well + 0.6, x_well - 0.6, Y_WELL_TAP, NSDM)
+    for side in (-1, 1):
+        for layer, half in ((TAP, 0.205), (LI, 0.165), (NSDM, 0.33)):
+            sheet.box(layer, side * (x_well - 0.7), Y_WELL_TAP - half, side * x_well, Y_WELL_TAP + half)
     for side in (-1, 1):
         for y in (10.0, 20.0):
             sheet.box(MET1, side * x_nmos, y - 0.5, side * x_cell, y + 0.5)
