@@ -122,7 +122,7 @@ class Row:
         for x in self.xs("dummy"):
             self.sheet.box(MET1, x - finger.strip - 0.115, self.y + finger.low,
                            x + finger.strip + 0.115, self.y + finger.gate + 0.115)
-        return [x for x in self.xs("dummy")]
+        return self.xs("dummy")
 
 
 def gate_tap(sheet, x, y, trunk):
@@ -173,7 +173,8 @@ def preamp(units):
     gate_tap(sheet, 0.0, y_gate_m7, TRUNK["d1"])
 
     # MIRROR
-    # ABBA on the pair's axis, with a dummy at each end.
+    # M3 and M4 in ABBA on the pair's axis, so that a gradient across the cell loads d1 and n1
+    # alike, with a dummy at each end.
     mirror = Row(sheet, "preamp_mirror", Y_MIRROR, 7.5, ["dummy", "M3", "M4", "M4", "M3", "dummy"], implant=NSDM)
     mirror.tie_dummies()
     y_vss_m = mirror.sources(-3.5, -x_nmos, x_nmos, dummies=True)
@@ -201,7 +202,8 @@ def preamp(units):
     gate_tap(sheet, TRUNK["in"], y_in, TRUNK["in"])
 
     # TAIL
-    # Ten units of the bias cell's diode, beside the pair, with a dummy at each end.
+    # Ten copies of the bias cell's diode unit, in a row beside the pair and with a dummy at
+    # each end, so that the tail current is ten times the diode's.
     tail = Row(sheet, "preamp_tail", Y_TAIL, 3.4, ["dummy", *["MT"] * 10, "dummy"])
     tail.tie_dummies()
     y_vdd_t = tail.sources(-2.5, -x_well, x_well, dummies=True)
@@ -214,7 +216,7 @@ def preamp(units):
         sheet.via("via2", x, y_tail_t)
 
     # SECOND STAGE, PMOS
-    # M8 and M6 interleaved like the NMOS half.
+    # M8 and M6 interleaved, so that the load copies the replica's current under one gradient.
     stage_p = Row(sheet, "preamp_stage_p", Y_STAGE_P, 3.4, ["dummy", "M8", "M6", "M6", "M8", "dummy"])
     stage_p.tie_dummies()
     y_vdd_s = stage_p.sources(-1.2, -x_well, x_well, dummies=True)
