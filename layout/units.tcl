@@ -24,7 +24,13 @@ unit madstep_unit_mim sky130_fd_pr__cap_mim_m3_1 {w 22.21 l 22.21}
 # PREAMP
 
 # OUTPUT STAGE
+unit madstep_unit_out_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 guard 0 topc 1 botc 0}
+unit madstep_unit_out_n2 sky130_fd_pr__nfet_01v8 {w 2 l 0.15 guard 0 topc 1 botc 0}
+unit madstep_unit_out_p05 sky130_fd_pr__pfet_01v8 {w 0.5 l 0.15 guard 0 topc 0 botc 1}
+unit madstep_unit_out_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 guard 0 topc 0 botc 1}
 
 # BIAS
+unit madstep_unit_bias_n sky130_fd_pr__nfet_01v8 {w 4 l 2 guard 0 topc 1 botc 0}
+unit madstep_unit_bias_p sky130_fd_pr__pfet_01v8 {w 10 l 1 guard 0 topc 0 botc 1}
 
 quit -noprompt

@@ -14,6 +14,4 @@ XMP4 x3 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * DRIVER
 XMN5 tot x3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wn 2 gives edges near 0.1 ns into 30 fF at slow (inverter table)
 XMP5 tot x3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_x x2 vss 2f $ estimated wire
-Cw_tot tot vss 20f $ estimated wire to the TDC input
 .ends madstep_output
