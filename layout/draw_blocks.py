@@ -34,7 +34,7 @@ OUT_TRACK = 1.7  # signal track between the NMOS ring and the n-tap ring
 OUT_GATE = -0.6  # gate line left of each column, clear of the drain line
 OUT_N_RING = (-2.6, 0.95)
 OUT_P_RING = (-1.1, 2.6)  # above OUT_P_BOTTOM
-OUT_RING = (-3.6, 7.2)
+OUT_RING = (-3.7, 7.2)  # 1.1 um under the NMOS ring keeps the two psdm edges 0.44 um apart
 OUT_SIDES = (-1.2, 1.0, -2.4, 2.2)  # inner and outer rings, from the end columns
 
 
@@ -152,7 +152,7 @@ BIAS_P_BOTTOM = 3.2  # PMOS diffusion bottom; NMOS diffusion tops sit on y = 0
 BIAS_TRACK = 1.5  # vbp out to the right edge
 BIAS_N_RING = (-4.6, 0.9, 9.9)  # bottom, top, half width
 BIAS_P_RING = (-0.95, 10.6, 5.0)  # above BIAS_P_BOTTOM
-BIAS_RING = (-5.6, 15.1, 11.0)
+BIAS_RING = (-5.7, 15.1, 11.0)
 
 
 def bias(units):
@@ -172,6 +172,7 @@ def bias(units):
     xs = [(index - 2.5) * BIAS_N_PITCH for index in range(len(pattern))]
     for x in xs:
         nfet_under(sheet, "bias_n", x, 4)
+    sheet.box(NSDM, xs[0] - 1.415, -4.125, xs[-1] + 1.415, 0.125)  # the units' implants are 0.37 um apart
 
     # Every finger has its source on the left, so that any asymmetry of source and drain
     # is the same in both devices.
