@@ -38,9 +38,9 @@ OUT_RING = (-3.7, 7.2)  # 1.1 um under the NMOS ring keeps the two psdm edges 0.
 OUT_SIDES = (-1.2, 1.0, -2.4, 2.2)  # inner and outer rings, from the end columns
 
 
-def nfet_under(sheet, unit, x, width, top=0.0):
-    """A unit nfet whose diffusion ends at top; the gate contact of these units is above it."""
-    sheet.place(unit, x, top + 0.155 - width / 2)
+def nfet_under(sheet, unit, x, width):
+    """A unit nfet whose diffusion ends at y = 0; the gate contact of these units is above it."""
+    sheet.place(unit, x, 0.155 - width / 2)
 
 
 def pfet_over(sheet, unit, x, width, bottom):
@@ -182,7 +182,7 @@ def bias(units):
             sheet.box(MET1, x + 1.03, n_ring_bottom, x + 1.26, -4)
             sheet.box(MET1, x - 0.145, 0.39, x + 0.145, n_ring_top)
         elif role == "A":
-            sheet.box(MET1, x + 1.03, 0, x + 1.26, 0.16)
+            sheet.box(MET1, x + 1.03, 0, x + 1.26, 0.16)  # MN0 drain onto its gate
         else:
             sheet.via("via1", x + 1.145, -2)
     active = [x for x, role in zip(xs, pattern) if role != "D"]
@@ -206,7 +206,7 @@ def bias(units):
             sheet.box(MET1, x + 0.53, bottom + 10, x + 0.76, p_ring_top)
             sheet.box(MET1, x - 0.145, p_ring_bottom, x + 0.145, bottom - 0.435)
         else:
-            sheet.box(MET1, x + 0.53, bottom - 0.205, x + 0.76, bottom)
+            sheet.box(MET1, x + 0.53, bottom - 0.205, x + 0.76, bottom)  # MP0 drain onto its gate
     fingers = [x for x, role in zip(p_xs, p_pattern) if role == "P"]
     sheet.box(MET1, fingers[0] - 0.48, bottom - 0.545, fingers[-1] + 0.76, bottom - 0.205)
 
