@@ -149,14 +149,18 @@ def follower_ota(units):
     sheet.vline(MET3, x_out, y_mirror + 2.0, y_out, 0.4)
 
     # CAPACITOR ARRAY
-    # Seven units in the middle two rows of a 6 x 4 array, with dummies all round so that every
-    # unit sees the same neighbours. Each column's top plates meet in the gap between the
-    # middle rows and leave upwards on metal 4 beside the column, clear of the bottom contacts.
+    # Twelve units in the four middle columns of a 6 x 4 array, with dummy columns at both ends
+    # and dummies at the free places, so that every unit sees the same neighbours along the
+    # rows. Each column's top plates meet in the gaps between its rows and leave upwards on
+    # metal 4 beside the column from the middle gap, clear of the bottom contacts. The tap bus
+    # and the output take four and six units, since the extracted well and wiring bring supply
+    # ripple onto the bus, which three and two did not hold under 1 mV.
     x0, y0 = OTA_MIM_ORIGIN
     columns = [x0 + index * pitch_x for index in range(6)]
     rows = [y0 + index * pitch_y for index in range(4)]
     mirrored = 3  # the well column, flipped so that its tail contacts face a free channel
-    active = {(1, 1): "out", (1, 2): "out", (2, 1): "inp", (2, 2): "inp", (3, 1): "well", (3, 2): "well", (4, 1): "out"}
+    active = {(1, 0): "out", (1, 1): "out", (1, 2): "out", (1, 3): "out", (2, 0): "inp", (2, 1): "inp", (2, 2): "inp",
+              (2, 3): "inp", (3, 1): "well", (3, 2): "well", (4, 1): "out", (4, 2): "out"}
     for column, x in enumerate(columns):
         for row, y in enumerate(rows):
             flip = -1 if column == mirrored else 1
@@ -168,9 +172,10 @@ def follower_ota(units):
                 sheet.box(MET4, x + flip * 10.0, y - 5.0, x + flip * 11.7, y + 5.0)  # dummy top plate on ref
 
     gap = rows[1] + 11.95
-    for column in (1, 2, 3):
+    joins = [(1, 0), (1, 1), (1, 2), (2, 0), (2, 1), (2, 2), (3, 1), (4, 1)]  # column and the row below the gap
+    for column, row in joins:
         left, right = (-10.18, 11.64) if column == mirrored else (-11.64, 10.18)
-        sheet.box(MET4, columns[column] + left, rows[1] + 10.9, columns[column] + right, rows[2] - 10.9)
+        sheet.box(MET4, columns[column] + left, rows[row] + 10.9, columns[column] + right, rows[row + 1] - 10.9)
     sheet.box(MET4, columns[4] + 8.0, rows[1] + 10.9, columns[4] + 10.18, gap + 0.3)
     channels = {
         "out_left": columns[1] + 13.1,

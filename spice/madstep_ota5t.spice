@@ -16,11 +16,16 @@ XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=
 XM4 out d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ Vdsat under 0.2 V leaves room at out = 0.35 V
 
 * BUS FILTER
-XCb0 inp ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 2 pF on the tap bus to ref (vrefl), the threshold's own reference; it outweighs the bus's switch capacitance to vss and vdd, so supply ripple on the 16 kOhm bus is divided down
+XCb0 inp ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 4 pF on the tap bus to ref (vrefl), the threshold's own reference; it outweighs the bus's switch capacitance and the pair's drawn well and wiring, so supply ripple on the 16 kOhm bus is divided down
 XCb1 inp ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCb2 inp ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCb3 inp ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * LOAD COMPENSATION
-XCc0 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 3 pF in all puts the unity-gain frequency well under the mirror pole; returned to ref (vrefl), the threshold's own reference, so vss ripple does not reach the output
+XCc0 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 6 pF in all puts the unity-gain frequency well under the mirror pole and holds vss ripple at 50 MHz; returned to ref (vrefl), the threshold's own reference, so vss ripple does not reach the output
 XCc1 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCc2 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCc3 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCc4 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCc5 out ref sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ends madstep_ota5t

@@ -142,3 +142,27 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** with both gate lines moved to metal 2, the extracted capacitance from the enb lines to vth rose from 2.93 to 4.10 fF, though vth no longer crossed any of them (`signoff extract signoff/madstep_substring.toml`).
 - **Cause:** enb stepped aside of the en via under the nfet, and the step ran over the nfet's drain contact, which is vth.
 - **Fix:** the en via steps aside instead, on metal 1 under the gate contact, and enb runs straight down. The capacitance is 3.56 fF, each switch's own gate-to-drain coupling along its drain line.
+
+## Follower tail twice its width in LVS
+
+- **Failed:** the first extraction of `madstep_ota5t` gave the tail W = 320 um against the schematic's 160 (`signoff extract signoff/madstep_ota5t.toml`).
+- **Cause:** the kit generator's `w` is the width of each finger, so a unit drawn as 20/1 with nf = 2 is 40 um wide.
+- **Fix:** tail units of w = 10, nf = 2 (20 um, the bias diode's size). LVS matches.
+
+## Metal 3 area and metal 4 spacing in the follower
+
+- **Failed:** the first DRC of `madstep_ota5t` gave 18 metal 3 area errors in Magic and two metal 4 spacing errors.
+- **Cause:** where via2 and via3 are stacked with no metal 3 line, the 0.4 um pad is 0.16 um2, under the 0.24 um2 rule. The inp lane on metal 4 ran 0.35 um from a dummy's bottom-plate strip, which is joined to a large top plate and so takes the 0.4 um rule for wide metal.
+- **Fix:** a 0.5 um metal 3 pad in every such stack, and the lane moved 0.1 um.
+
+## Preamp DRC on the first drawing
+
+- **Failed:** `signoff run signoff/madstep_preamp.toml` reported a metal 1 spacing error at the M7 gate tap, a latch-up error (LU.3) in the tail and a licon spacing error at the n-tap line.
+- **Cause:** Magic's 4 um nf = 2 unit puts its gate pad only 0.16 um past the source and drain strips, so a via landing there sat 0.115 um from a strip. The tail's p-diffusion lay more than 15 um from an n-tap, since the well was tied only by its ring. The n-tap line's end contacts came within 0.17 um of the ring's.
+- **Fix:** the gate tap moved between the two M7 units, an n-tap line crosses the well between the pair and the tail, and that line stops 0.6 um short of the ring and joins it with bare tap, li and nsdm.
+
+## Implant spacing in the output stage and bias
+
+- **Failed:** the first DRC of `madstep_bias` and `madstep_output` gave nsdm spacing errors between the bias NMOS units and psdm spacing errors between each NMOS guard ring and the outer ring.
+- **Cause:** units 3.2 um apart left their nsdm boxes 0.37 um apart (0.38 um rule), and the inner and outer rings lay 1.0 um apart, which left 0.34 um between their psdm edges.
+- **Fix:** one nsdm box over the whole bias mirror row, and the outer ring 0.1 um lower.
