@@ -31,76 +31,98 @@ The DAC uses leap-frog decoding. Main code M selects taps M and M+1, which sit o
 
 ## Results
 
-The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23, except the logic rows, whose runs are named under their heading. In that run the main string and the sub-string are extracted from their drawn layouts (Magic, capacitance only), and every other block is simulated from its schematic. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt. The worst corner is named. signoff reports each row as "met on the schematic", because blocks other than the two strings are not drawn yet.
+The figures below come from `signoff run signoff/madstep.toml` of 2026-12-23 (SIGNOFF PASS), except the logic rows, whose runs are named under their heading. In that run every analog leaf block (both strings, the two followers, the preamp, the output stage and the bias block) is extracted from its drawn layout (Magic, capacitance only). Only the decoders and the hd inverter that stands in for the TDC input are simulated from their SPICE netlists, as signoff notes. It covers the tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C) corners, with 30 fixed-seed mismatch samples at tt drawn on the extracted devices. The worst corner is named. signoff words each row as "met on the schematic", because the decoders are not drawn.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| DNL, every corner | 0.5 LSB | 0.136 LSB | fast | extracted strings | met |
-| DNL, 30 mismatch samples | 0.75 LSB | 0.380 LSB | tt sample 26 | extracted strings | met |
-| Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 2.07 mV | tt | extracted strings | met; stretch missed |
-| Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 2.78 ns | slow | extracted strings | met; stretch met |
-| Settling to 0.5 LSB | 2 us | 1.53 us | slow | extracted strings | met |
-| Pulses for 5 fC at a 25 mV threshold | exactly 1 | 1 | every corner | extracted strings | met |
-| ToT monotonic from 5 to 50 fC | yes | yes | every corner | extracted strings | met |
-| ToT span from 5 to 50 fC | 6 ns | 23.3 ns | fast | extracted strings | met |
-| Pulse train correct (9 pulses, the last masked by en) | all | 9 of 9 | every corner | extracted strings | met |
-| Power at tt, 27 C | 1.0 mW | 0.664 mW | tt | extracted strings | met |
-| Follower phase margin | 60 degrees | 70.8 degrees | fast | extracted strings | met |
-| Tail headroom at code 255 (project row) | 100 mV | 152 mV | slow | extracted strings | met |
-| Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic | met |
-| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.678 mV | fast | extracted strings | met |
-| Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 2.89 ns | slow | extracted strings | met |
-| Threshold ripple for 10 mV on vdd or vss at 1, 10, 50 MHz, codes 128 and 132 (project row) | 1 mV | 0.810 mV | fast | extracted strings | met |
-| Model against transistors, codes 32, 128, 224 | 1 mV | 0.189 mV | fast | model and extracted strings | met |
-| Model against transistors, codes 122, 124, 130, 132, 137 (project row) | 1 mV | 0.196 mV | fast | model and extracted strings | met |
+| DNL, every corner | 0.5 LSB | 0.136 LSB | fast | extracted blocks | met |
+| DNL, 30 mismatch samples | 0.75 LSB | 0.469 LSB | tt sample 9 | extracted blocks | met |
+| Offset sigma at code 128, untrimmed | 3 mV (1.5 stretch) | 1.73 mV | tt | extracted blocks | met; stretch missed |
+| Delay at 20 mV overdrive, codes 25 and 230 | 6 ns (3 stretch) | 4.18 ns | slow | extracted blocks | met; stretch missed |
+| Settling to 0.5 LSB | 2 us | 1.43 us | slow | extracted blocks | met |
+| Pulses for 5 fC at a 25 mV threshold | exactly 1 | 1 | every corner | extracted blocks | met |
+| ToT monotonic from 5 to 50 fC | yes | yes | every corner | extracted blocks | met |
+| ToT span from 5 to 50 fC | 6 ns | 23.2 ns | fast | extracted blocks | met |
+| Pulse train correct (9 pulses, the last masked by en) | all | 9 of 9 | every corner | extracted blocks | met |
+| Power at tt, 27 C | 1.0 mW | 0.664 mW | tt | extracted blocks | met |
+| Follower phase margin | 60 degrees | 79.6 degrees | fast | extracted blocks | met |
+| Tail headroom at code 255 (project row) | 100 mV | 152 mV | slow | extracted blocks | met |
+| Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic decoders | met |
+| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.535 mV | fast | extracted blocks | met |
+| Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.05 ns | slow | extracted blocks | met |
+| Threshold ripple for 10 mV on vdd or vss at 1, 10, 50 MHz, codes 128 and 132 (project row) | 1 mV | 0.922 mV | fast | extracted blocks | met |
+| Model against transistors, codes 32, 128, 224 | 1 mV | 0.199 mV | fast | model and extracted blocks | met |
+| Model against transistors, codes 122, 124, 130, 132, 137 (project row) | 1 mV | 0.196 mV | fast | model and extracted blocks | met |
 | Logic testbench mismatches, 256 codes | 0 | 0 | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | met |
 | Routing and electrical violations of the logic | 0 | 0 | | routed logic | met |
 | Setup slack at ss and ff with a 5 % derate | 0 ns | 5.709 ns | slow | routed logic | met |
 | Hold slack at ss and ff with a 5 % derate | 0 ns | 0.139 ns | fast | routed logic | met |
 
-The ToT rows run at the code whose threshold lies nearest 25 mV, which the tot bench finds by operating points: code 22 at tt (24.9 mV) and slow (25.5 mV), and code 23 at fast (25.3 mV).
+The ToT rows run at the code whose threshold lies nearest 25 mV, which the tot bench finds by operating points: code 22 at tt (24.9 mV) and slow (25.5 mV), and code 23 at fast (25.2 mV).
 
-Of the 2.07 mV offset sigma, the comparator gives 1.95 mV and the DAC 0.80 mV in the same 30 samples. The preamp's lvt pair alone accounts for about 1.5 mV (100 um2 a device). A doubled pair reached 1.70 mV but raised the delay to 3.25 ns at slow, so the 1.5 mV stretch goal stays unmet after the three attempts recorded in `doc/failures.md`.
+Of the 1.73 mV offset sigma, the comparator gives 1.75 mV and the DAC 0.63 mV in the same 30 samples (sample sigmas, which need not add in quadrature). The previous run, with only the strings extracted, gave 2.07 mV. The drawn pair and mirror are split into two-finger units that draw their mismatch apart, so the 30 fixed seeds fall on other values, and the change is within the scatter of a 30-sample sigma. The 1.5 mV stretch goal stays unmet after the three attempts recorded in `doc/failures.md`.
+
+The delay was 2.78 ns at slow with the preamp from its schematic. The drawn preamp adds 69 fF on its first-stage node, 147 fF on its tail and 17 fF on its output, so the 3 ns stretch goal is now missed and listed in `signoff/pending` (`doc/failures.md`).
 
 ### Supply rejection
 
-The threshold is referred to vrefl wherever it is held. The followers' load capacitors and a 2 pF capacitor on each tap bus return to vrefl, and the follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, so a supply ripple above a few hundred kHz no longer reaches the gates through the well. The supply bench puts 10 mV on vdd, and then on vss, at 1, 10 and 50 MHz, with the input and both references on the bench's ground, and refers the ripple at the comparator's trip point to its input. The figures are from the same run (supply, extracted strings).
+The threshold is referred to vrefl wherever it is held. The followers' 6 pF load capacitors and a 4 pF capacitor on each tap bus return to vrefl, and the follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, so a supply ripple above a few hundred kHz no longer reaches the gates through the well. The supply bench puts 10 mV on vdd, and then on vss, at 1, 10 and 50 MHz, with the input and both references on the bench's ground, and refers the ripple at the comparator's trip point to its input. The figures are from the same run (supply, extracted blocks).
 
 | Corner | Worst ripple | Worst case | vdd at 10 MHz, code 128 | vss at 10 MHz, code 128 |
 |---|---|---|---|---|
-| tt | 0.759 mV | vss, 10 MHz, code 128 | 0.311 mV | 0.759 mV |
-| slow | 0.697 mV | vss, 50 MHz, code 132 | 0.342 mV | 0.682 mV |
-| fast | 0.810 mV | vss, 10 MHz, code 128 | 0.335 mV | 0.810 mV |
+| tt | 0.826 mV | vss, 50 MHz, code 132 | 0.196 mV | 0.677 mV |
+| slow | 0.769 mV | vss, 50 MHz, code 132 | 0.252 mV | 0.595 mV |
+| fast | 0.922 mV | vss, 50 MHz, code 132 | 0.193 mV | 0.749 mV |
 
-Before this change the worst figure was 7.19 mV at tt, from vdd at 10 MHz. The drawn strings still have no guard ring, so a substrate signal reaches vth through the switch row's taps, which no bench drives on its own yet.
+With the followers drawn, the pair's n-well brings 375 fF to the substrate, and with the earlier 2 pF bus filter and 3 pF load the worst figure was 1.275 mV at fast. The strings' guard rings and strapped taps tie the substrate to vss, which Magic's extraction merges with vss, so no bench drives the substrate on its own.
 
 ### Threshold accuracy
 
-No row binds the absolute threshold, but it sets the code that gives a wanted threshold. The figures are from the same run (dac_scan, extracted strings).
+No row binds the absolute threshold, but it sets the code that gives a wanted threshold. The figures are from the same run (dac_scan, extracted blocks).
 
 | Corner | Zero error | LSB | Span error |
 |---|---|---|---|
 | tt | +3.37 mV | 0.9828 mV | -1.72 % |
 | slow | +3.94 mV | 0.9830 mV | -1.70 % |
-| fast | +2.83 mV | 0.9822 mV | -1.78 % |
+| fast | +2.82 mV | 0.9822 mV | -1.78 % |
 
 Both come from the tap followers' DC loop gain of about 60, as `doc/failures.md` explains. Cascoded followers cut them to +0.32 mV and -0.20 % at tt in a scratch run, but every operating point of the channel then needed gmin stepping, which made a dac_scan corner take 4.5 minutes, and the phase margin fell to 43 degrees at fast. The three attempts are in `doc/failures.md`, and both goals stay in `signoff/pending`.
 
 ### Drawn cells
 
-`layout/draw_dac.py` draws the main string and the sub-string from the kit's unit devices (Magic's device generators, `layout/units.tcl`). Each cell has a configuration of its own with DRC in KLayout and Magic, LVS, capacitance extraction and one bench of the cell alone. The figures come from `signoff run signoff/madstep_mainstring.toml` and `signoff run signoff/madstep_substring.toml` of 2026-12-23, both SIGNOFF PASS, on the extracted cells.
+Every analog leaf block of the channel is drawn from the kit's unit devices (Magic's device generators, `layout/units.tcl`). `layout/draw_dac.py` draws the main string and the sub-string, and `layout/draw_blocks.py` the follower OTA, the preamp, the output stage and the bias block with the same sheet, cut stacks and helpers. Only the decoders, which are built of the kit's standard cells, and the hd inverter that stands in for the TDC input are simulated from their SPICE netlists. Each drawn cell has a configuration of its own with DRC in KLayout and Magic, LVS, capacitance extraction, a LEF check and one row of the cell alone, simulated on its extraction. The figures come from `signoff run signoff/madstep_CELL.toml` of 2026-12-23, each SIGNOFF PASS, on the extracted cells.
 
 | Cell | Size | Wiring | Row | Limit | Result |
 |---|---|---|---|---|---|
-| madstep_mainstring | 86.2 x 53.6 um (4626 um2) | 275 fF | worst tap error | 0.1 LSB | 0.002 LSB (slow) |
-| madstep_substring | 58.6 x 121.9 um (7138 um2) | 202 fF | worst node error | 0.1 LSB | 0.001 LSB (tt) |
+| madstep_mainstring | 89.8 x 55.2 um (4956 um2) | 316 fF | worst tap error | 0.1 LSB | 0.002 LSB (slow) |
+| madstep_substring | 63.5 x 123.7 um (7858 um2) | 317 fF | worst node error | 0.1 LSB | 0.001 LSB (tt) |
+| madstep_ota5t | 181.6 x 150.0 um (27234 um2) | 2201 fF | follower output less input at 0.35 and 0.606 V | 5 mV | 3.857 mV (slow) |
+| madstep_preamp | 62.7 x 72.2 um (4524 um2) | 504 fF | systematic trip offset | -3 to 3 mV | 1.962 mV (slow) |
+| madstep_output | 13.3 x 12.9 um (171 um2) | 27 fF | edge of tot into 25 fF | 0.5 ns | 0.145 ns (slow) |
+| madstep_bias | 22.7 x 22.8 um (517 um2) | 38 fF | tail unit current against ibias | -5 to 5 % | -4.24 % (slow) |
 
-The main string is folded into two rows of 16 segments, so that taps k and 32-k sit together, and every row of segments and switches ends in a dummy. The two MIM units of the hold capacitor share one bottom plate on vrefl.
+Layout choices:
+
+- Every input pair is interleaved ABBA with a dummy unit at each end, and its mirror is interleaved the same way on the same axis, with the tail units beside the pair. The bias block interleaves its copy with the ibias diode.
+- Each cell has a p-tap guard ring, every n-well its own n-tap ties, and vdd and vss rails. The follower's pair sits in its own n-well on `well`.
+- The follower's twelve MIM units (two on the well, four on the tap bus, six on the output) sit in a 6 x 4 array whose end columns and free places are dummies with both plates on ref, and a metal 5 sheet on ref covers the array. The sub-string's hold capacitor is covered by a metal 5 shield on vrefl. The preamp's clamp lies between two dummy bodies on vss.
+- The strings' switch-row taps are strapped on metal 1 at every contact and joined to the guard ring. vth and the tap buses run above the switch row, clear of the gate lines.
+- Every port is a pin shape at the cell edge, and `make layout` writes a LEF of each cell with Magic, with every other shape as obstruction (`build/lef/`, not committed).
+
+No layout slip was found that LVS passes and that moves a row of the four new cells. A dummy joined into a pair, a mirror or the clamp changes a device size, which LVS compares, and the rows of these cells are DC or single-edge figures that a reordered ABBA or a swapped source and drain does not move. The main string keeps its planted fault (`tests/faults/dummy_in_string.patch`), since resistor bodies are not compared.
 
 ![main string](doc/madstep_mainstring.png)
 
 ![sub-string](doc/madstep_substring.png)
+
+![follower OTA](doc/madstep_ota5t.png)
+
+![preamp](doc/madstep_preamp.png)
+
+![output stage](doc/madstep_output.png)
+
+![bias](doc/madstep_bias.png)
 
 The pictures are rendered from the GDS by `layout/render.py` (`make pictures`).
 
@@ -110,7 +132,7 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 ### Model
 
-`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 122, 124, 130, 132 and 137. The model rows above come from the same signoff run, with the strings extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). Those records were made with the followers and preamp as they stood before the supply-rejection and delay changes, and have not been rerun since. The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 1.79 to 1.90 mV over all codes (1.90 mV at code 128, against 1.99 mV from the transistors of that time), and a worst DNL of 0.691 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
+`model/madstep_channel.va` is a Verilog-A model of the whole channel for OpenVAF, compiled by `make model`. It computes the main string's taps with their errors, both followers' offsets, gains and output resistances with the sub-string current between them, the sub-string node in its orientation, and the comparator's offset. Its output is a tanh of the overdrive followed by three first-order lags for the delay, because OpenVAF compiles continuous-time Verilog-A only. The bench `model` simulates each block alone at the corner (the main string and the sub-string with their decoders, the two followers at 0.35 and 0.606 V, and the comparator at the same two levels with a 20 mV overdrive), writes the model's parameters, and compares the input trip points of the model and the transistor channel at codes 32, 128, 224, 122, 124, 130, 132 and 137. The model rows above come from the same signoff run, with every analog block extracted. `doc/model.md` records the model's 256-code scans, ToT curves and offset statistics, which are too long for CI (`make model-runs model-samples model-records`, 2026-12-23, model with parameters from the extracted strings). Those records were made with the followers and preamp as they stood before the supply-rejection and delay changes, and have not been rerun since. The model's DNL lies within 0.002 LSB of dac_scan at every corner. 4000 parameter sets drawn with the spreads of 30 mismatch samples give an offset sigma of 1.79 to 1.90 mV over all codes (1.90 mV at code 128, against 1.99 mV from the transistors of that time), and a worst DNL of 0.691 LSB. The model's ToT is 0.5 to 2.5 ns shorter than the transistors', because its fixed delays come from a 20 mV step.
 
 ### Control logic
 
@@ -124,11 +146,11 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 | `rtl/` | the control logic `madstep_ctrl` |
 | `model/` | the Verilog-A model of the channel |
 | `flow/` | the stock OpenROAD flow of the control logic, its SDC and its report |
-| `layout/` | the gdstk script that draws the two strings, the Magic script for its unit devices, and the picture renderer |
+| `layout/` | the gdstk scripts that draw the strings and the amplifier and bias cells, the Magic scripts for their unit devices and LEFs, and the picture renderer |
 | `benches/` | plain ngspice decks, with their Python post scripts |
 | `madstep/` | shaper stimulus, raw-file reader and the measurements |
 | `tools/` | generators of the string and decoder netlists, and the gm/ID, mismatch and delay tables |
-| `signoff/` | the sign-off configurations (the channel and the two drawn strings), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel and each drawn cell), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners, run outside CI |
 | `tests/` | tests of the Python code, their inputs in `tests/cases/`, the logic's testbench in `tests/logic/`, and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, crossings, model records, plots and layout pictures |

@@ -4,7 +4,7 @@ madstep is the discriminator of one drift-tube readout channel, in SKY130 at 1.8
 
 ## Design
 
-The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. The follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, and the follower's 3 pF load and a 2 pF capacitor on its input bus return to vrefl, so that the threshold is held against its own reference and not against a supply. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 2 pF of MIM to vrefl.
+The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. The follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, and the follower's 6 pF load and a 4 pF capacitor on its input bus return to vrefl, so that the threshold is held against its own reference and not against a supply. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 2 pF of MIM to vrefl.
 
 This leap-frog decoding keeps the shared tap on its follower at a major step and moves only the other follower. With follower offsets a (even) and b (odd), every step is 1 mV +- (a-b)/8, the major steps included, so the follower mismatch enters the DNL divided by eight. The sub-string draws about 40 nA from the upper follower into the lower one, and the followers' output resistance turns it into a small error that follows the orientation, so the major steps carry about 7/4 of it. The sub-string is 100 times the followers' output resistance to keep that term near 0.1 LSB.
 
@@ -55,36 +55,40 @@ Reset sets code 255 with en low, so the channel wakes up masked and its threshol
 
 ## Electrical characteristics
 
-The conditions are the three corners of the sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch figures are from 30 fixed-seed samples at tt. The worst corner is given. The source says whether a figure comes from the model, from the schematic or from the extracted layout. "Extracted strings" means that the main string and the sub-string are extracted from their drawn layout (Magic, capacitance only) and every other block is simulated from its schematic.
+The conditions are the three corners of the sign-off: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Mismatch figures are from 30 fixed-seed samples at tt. The worst corner is given. The source says whether a figure comes from the model, from the schematic or from the extracted layout. "Extracted blocks" means that every analog leaf block (both strings, both followers, the preamp, the output stage and the bias block) is extracted from its drawn layout (Magic, capacitance only), and only the decoders and the hd inverter that stands in for the TDC input are simulated from their SPICE netlists.
 
 Runs:
 
 - A: `signoff run signoff/madstep.toml`, 2026-12-23.
-- C: `signoff run signoff/madstep_mainstring.toml` and `signoff run signoff/madstep_substring.toml`, 2026-12-23.
+- C: `signoff run signoff/madstep_CELL.toml` for each of the six drawn cells, 2026-12-23.
 - D: `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow`, 2026-12-23.
 - E: the model records of `doc/model.md` (`make model-runs model-samples model-records`, 2026-12-23), with the model's parameters from the block runs of the model bench at each corner and over 30 mismatch samples at tt. These records were made with the followers and preamp as they stood before the supply-rejection and delay changes, and have not been rerun since.
 
 | Parameter | Conditions | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|---|
-| DNL | all 256 codes | 0.5 LSB | 0.136 LSB | fast | extracted strings | A |
-| DNL, mismatch | all 256 codes, 30 samples | 0.75 LSB | 0.380 LSB | tt sample 26 | extracted strings | A |
-| Threshold offset sigma, untrimmed | code 128, 30 samples | 3 mV (1.5 mV stretch) | 2.07 mV | tt | extracted strings | A |
-| Propagation delay | 20 mV overdrive, codes 25 and 230 | 6 ns (3 ns stretch) | 2.78 ns | slow | extracted strings | A |
-| Delay of a pulse from the baseline | 20 mV overdrive peak, codes 231, 232, 252 | 6 ns | 2.89 ns | slow | extracted strings | A |
-| Threshold settling | to 0.5 LSB, steps 4 to 252, 252 to 4, 127 to 128, 128 to 127 | 2 us | 1.53 us | slow | extracted strings | A |
-| Output pulses for 5 fC | threshold nearest 25 mV | exactly 1 | 1 | every corner | extracted strings | A |
-| ToT span | 5 to 50 fC | 6 ns | 23.3 ns | fast | extracted strings | A |
-| ToT at 5 fC and 50 fC | threshold nearest 25 mV, tt | | 24.8 ns and 48.2 ns | | extracted strings | A |
-| Pulse train correct | 9 pulses, the last masked by en | all | 9 of 9 | every corner | extracted strings | A |
-| Power | tt, 27 C, idle | 1.0 mW | 0.664 mW | tt | extracted strings | A |
-| Follower phase margin | real load | 60 degrees | 70.8 degrees | fast | extracted strings | A |
-| Tail headroom | code 255, 20 mV over the threshold | 100 mV | 152 mV | slow | extracted strings | A |
-| Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.678 mV | fast | extracted strings | A |
-| Threshold ripple, input-referred | 10 mV on vdd or vss at 1, 10 and 50 MHz, codes 128 and 132 | 1 mV | 0.810 mV | fast | extracted strings | A |
+| DNL | all 256 codes | 0.5 LSB | 0.136 LSB | fast | extracted blocks | A |
+| DNL, mismatch | all 256 codes, 30 samples | 0.75 LSB | 0.469 LSB | tt sample 9 | extracted blocks | A |
+| Threshold offset sigma, untrimmed | code 128, 30 samples | 3 mV (1.5 mV stretch) | 1.73 mV | tt | extracted blocks | A |
+| Propagation delay | 20 mV overdrive, codes 25 and 230 | 6 ns (3 ns stretch) | 4.18 ns | slow | extracted blocks | A |
+| Delay of a pulse from the baseline | 20 mV overdrive peak, codes 231, 232, 252 | 6 ns | 4.05 ns | slow | extracted blocks | A |
+| Threshold settling | to 0.5 LSB, steps 4 to 252, 252 to 4, 127 to 128, 128 to 127 | 2 us | 1.43 us | slow | extracted blocks | A |
+| Output pulses for 5 fC | threshold nearest 25 mV | exactly 1 | 1 | every corner | extracted blocks | A |
+| ToT span | 5 to 50 fC | 6 ns | 23.2 ns | fast | extracted blocks | A |
+| ToT at 5 fC and 50 fC | threshold nearest 25 mV, tt | | 25.1 ns and 48.4 ns | | extracted blocks | A |
+| Pulse train correct | 9 pulses, the last masked by en | all | 9 of 9 | every corner | extracted blocks | A |
+| Power | tt, 27 C, idle | 1.0 mW | 0.664 mW | tt | extracted blocks | A |
+| Follower phase margin | real load | 60 degrees | 79.6 degrees | fast | extracted blocks | A |
+| Tail headroom | code 255, 20 mV over the threshold | 100 mV | 152 mV | slow | extracted blocks | A |
+| Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.535 mV | fast | extracted blocks | A |
+| Threshold ripple, input-referred | 10 mV on vdd or vss at 1, 10 and 50 MHz, codes 128 and 132 | 1 mV | 0.922 mV | fast | extracted blocks | A |
 | Main string tap error | every tap | 0.1 LSB | 0.002 LSB | slow | extracted layout | C |
 | Sub-string node error | every node | 0.1 LSB | 0.001 LSB | tt | extracted layout | C |
-| Model against transistors | codes 32, 128, 224 | 1 mV | 0.189 mV | fast | model and extracted strings | A |
-| Model against transistors | codes 122, 124, 130, 132, 137 | 1 mV | 0.196 mV | fast | model and extracted strings | A |
+| Follower output less input | at 0.35 and 0.606 V, alone | 5 mV | 3.857 mV | slow | extracted layout | C |
+| Preamp systematic trip offset | alone, vth at 0.35 V | -3 to 3 mV | 1.962 mV | slow | extracted layout | C |
+| Edge of tot | 10 to 90 %, into 25 fF | 0.5 ns | 0.145 ns | slow | extracted layout | C |
+| Bias copy error | one tail unit against ibias | -5 to 5 % | -4.24 % | slow | extracted layout | C |
+| Model against transistors | codes 32, 128, 224 | 1 mV | 0.199 mV | fast | model and extracted blocks | A |
+| Model against transistors | codes 122, 124, 130, 132, 137 | 1 mV | 0.196 mV | fast | model and extracted blocks | A |
 | Offset sigma, every code | 4000 parameter sets drawn with the spreads of 30 samples | | 1.79 to 1.90 mV | code 192 | model | E |
 | Offset sigma at code 128 | same draws | 3 mV | 1.90 mV | | model | E |
 | DNL, drawn parameter sets | 4000 sets | 0.75 LSB | 0.691 LSB worst, 99 % under 0.510 LSB | | model | E |
@@ -94,17 +98,19 @@ Runs:
 | Setup slack | 50 MHz, ss and ff with a 5 % derate | 0 ns | 5.709 ns | slow | routed logic | D |
 | Hold slack | 50 MHz, ss and ff with a 5 % derate | 0 ns | 0.139 ns | fast | routed logic | D |
 
+The 3 ns delay stretch goal was met (2.78 ns at slow) with the preamp from its schematic, and is missed since the preamp is drawn, because of its wiring on the first-stage node, the tail and the output (`doc/failures.md`, `signoff/pending`).
+
 ## Threshold zero and span errors
 
-The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop gain is about 60, and their mirror diode rests near 0.55 V while their output runs from 0.35 to 0.606 V, so each follower adds an error that is linear in its level. That gives a zero error of a few mV and an LSB about 1.7 % short of 1 mV. The figures are from run A (dac_scan, extracted strings). Cascoded followers reached +0.32 mV and -0.20 % at tt in a scratch run, but left the channel's operating points to gmin stepping and the followers with 43 degrees of phase margin at fast, so they were not adopted (`doc/failures.md`).
+The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop gain is about 60, and their mirror diode rests near 0.55 V while their output runs from 0.35 to 0.606 V, so each follower adds an error that is linear in its level. That gives a zero error of a few mV and an LSB about 1.7 % short of 1 mV. The figures are from run A (dac_scan, extracted blocks). Cascoded followers reached +0.32 mV and -0.20 % at tt in a scratch run, but left the channel's operating points to gmin stepping and the followers with 43 degrees of phase margin at fast, so they were not adopted (`doc/failures.md`).
 
 | Corner | Zero error | LSB | Span error |
 |---|---|---|---|
 | tt | +3.37 mV | 0.9828 mV | -1.72 % |
 | slow | +3.94 mV | 0.9830 mV | -1.70 % |
-| fast | +2.83 mV | 0.9822 mV | -1.78 % |
+| fast | +2.82 mV | 0.9822 mV | -1.78 % |
 
-A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.70 to 1.65 mV over the corners (the model bench of run A, comparator alone at vrefl).
+A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.72 to 1.64 mV over the corners (the model bench of run A, extracted comparator alone at vrefl).
 
 ## Curves
 
@@ -116,15 +122,23 @@ ToT against charge from 5 to 100 fC, from the model at each corner, with the tra
 
 ![ToT against charge](model_tot.png)
 
-Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 1.90 mV against 1.99 mV from the 30 transistor samples of the circuit of that time, within the scatter of a 30-sample sigma. The model draws (run E) have not been rerun with the present followers and preamp, whose 30 samples give 2.07 mV in run A.
+Offset sigma against code, from a sweep of the model's parameters with the spreads of the mismatch runs. It peaks at every eighth code, where vth is one follower's output, and is least midway, where the sub-string averages the two followers. At code 128 the model gives 1.90 mV against 1.99 mV from the 30 transistor samples of the circuit of that time, within the scatter of a 30-sample sigma. The model draws (run E) have not been rerun with the present followers and preamp, whose 30 extracted samples give 1.73 mV in run A.
 
 ![Offset sigma against code](model_offset.png)
 
-The drawn main string and sub-string:
+The drawn cells:
 
 ![main string](madstep_mainstring.png)
 
 ![sub-string](madstep_substring.png)
+
+![follower OTA](madstep_ota5t.png)
+
+![preamp](madstep_preamp.png)
+
+![output stage](madstep_output.png)
+
+![bias](madstep_bias.png)
 
 The plots are made by `tools/plots.py` from the runs in `doc/model.md`, and the layout pictures by `layout/render.py`.
 

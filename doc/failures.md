@@ -166,3 +166,15 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the first DRC of `madstep_bias` and `madstep_output` gave nsdm spacing errors between the bias NMOS units and psdm spacing errors between each NMOS guard ring and the outer ring.
 - **Cause:** units 3.2 um apart left their nsdm boxes 0.37 um apart (0.38 um rule), and the inner and outer rings lay 1.0 um apart, which left 0.34 um between their psdm edges.
 - **Fix:** one nsdm box over the whole bias mirror row, and the outer ring 0.1 um lower.
+
+## Supply ripple over 1 mV with the follower drawn
+
+- **Failed:** with every analog block extracted, the supply_ripple row gave 1.157, 1.007 and 1.275 mV at tt, slow and fast (`signoff run signoff/madstep.toml`), worst for 10 mV on vss at 10 MHz, code 128.
+- **Cause:** the follower pair's n-well has 375 fF to the substrate, which the schematic did not hold, and it drives current into the tail through the 2 pF well capacitor. The tap bus, tied to the tail by the pair's gate capacitance, then carried 11.5 % of the vss ripple into the follower (AC probe of the extracted channel at fast). Doubling the well capacitor alone changed the worst figure by less than 0.04 mV, and tying the well to ref in its place left 1.11 mV at fast, in scratch runs of the supply bench on the extracted netlist.
+- **Fix:** the tap bus filter is 4 pF and the follower load 6 pF, from dummy places of the follower's capacitor array, so the cell keeps its size. The row now gives 0.826, 0.769 and 0.922 mV, with the phase margin at 79.6 degrees or more, settling in 1.426 us at slow, and pulse_step at 0.535 mV at fast.
+
+## Delay over the 3 ns stretch with the preamp drawn
+
+- **Failed:** the 20 mV delay rose from 2.78 to 4.184 ns at slow (3.356 ns at tt) once the preamp was extracted (`signoff run signoff/madstep.toml`).
+- **Cause:** the drawn preamp adds 69 fF on n1, 147 fF on the tail and 17 fF on out, against the 5 fF estimates on n1 and out. Of the n1 wiring, 38 fF is to the tail, from the drain strips of the 20 pair units lying beside their source strips. Scratch runs of the delay bench at slow on the extracted netlist gave 3.22 ns without the n1 wiring, 3.62 ns without the tail wiring, 3.59 ns without the out and r wiring, and 2.865 ns without any of the preamp's wiring, so no single layout change reaches 3 ns.
+- **Fix:** none yet. The 6 ns row is met, and `delay_stretch` is in `signoff/pending`.
