@@ -25,7 +25,7 @@ bench or row that now covers it, or the pending key where that part comes later.
      - Serious
      - 8 x 25 kOhm sub-string with 20 uA per follower input device, so Rsub is over
        100 Ro. The remaining 7/4 of the end shift is in the DNL budget.
-     - Rows ``dnl`` and ``dnl_mismatch`` on ``dac_scan``, with the drawn strings
+     - Rows ``dnl`` and ``dnl_mismatch`` on ``dac_scan``, with every analog block
        extracted.
    * - 2
      - A pfet_01v8 pair needs 1.15 V of VSG at the slow corner, so at tap 32 the
@@ -105,7 +105,8 @@ bench or row that now covers it, or the pending key where that part comes later.
      - No circuit change. The vth wire in the drawn sub-string is short. It crossed the enb
        gate lines on metal 2 until case 18 moved it. With the strings extracted,
        ``pulse_step`` was 0.580 mV at fast, and 0.678 mV with the replica-biased preamp.
-     - Rows ``pulse_step`` and ``pulse_delay`` with the drawn strings extracted, every
+       With every analog block extracted it is 0.535 mV at fast.
+     - Rows ``pulse_step`` and ``pulse_delay`` with every analog block extracted, every
        corner.
    * - 12
      - ``madstep_ctrl`` resets asynchronously. A reset released at any time can fall
@@ -144,8 +145,12 @@ bench or row that now covers it, or the pending key where that part comes later.
        source by 2 pF, and the load capacitors and a new 2 pF on each tap bus return to
        ``ref``, which the DAC ties to vrefl. The supply bench gives 0.707, 0.668 and
        0.756 mV at tt, slow and fast (``signoff sim signoff/madstep.toml supply``,
-       schematic with the strings extracted). The substrate path is case 16.
-     - Project row ``supply_ripple`` (at most 1 mV, every corner).
+       schematic with the strings extracted). With the followers drawn, their pair's
+       n-well adds 375 fF to the substrate, and the bus filter and load went to 4 and
+       6 pF (``doc/failures.md``), which gives 0.826, 0.769 and 0.922 mV with every analog
+       block extracted. The substrate path is case 16.
+     - Project row ``supply_ripple`` (at most 1 mV, every corner), with every analog
+       block extracted.
    * - 15
      - Smaller points. The ``tap_linearity`` text said that a tap error reaches the DNL
        whole, where leap-frog decoding divides it by eight. The datasheet said that the
@@ -193,4 +198,4 @@ bench or row that now covers it, or the pending key where that part comes later.
        capacitance is now 3.56 fF. It is each switch's own gate-to-drain coupling at the
        device and along its drain line, no longer a crossing, and only the switches that
        change state put charge on vth.
-     - Rows ``pulse_step`` and ``settle`` with the strings extracted.
+     - Rows ``pulse_step`` and ``settle`` with every analog block extracted.
