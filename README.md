@@ -128,7 +128,7 @@ The pictures are rendered from the GDS by `layout/render.py` (`make pictures`).
 
 ### Crossings
 
-Each block's shortest bench was also run once at ten crossed corners outside CI (ss and ff against both supply and temperature ends, the passives against the transistors, sf, fs, and ibias at 8 and 12 uA). Every row held, supply_ripple included, with the strings extracted (`signoff run crossings/crossings.toml`, 2026-12-23). The tightest were settling in 1.83 us at ss with low R and C, and 0.926 mV of supply ripple at ff, 1.62 V and 85 C. `doc/crossings.md` has the corners and results.
+Each block's shortest bench was also run once at ten crossed corners outside CI (ss and ff against both supply and temperature ends, the passives against the transistors, sf, fs, and ibias at 8 and 12 uA), with every analog block extracted (`signoff run crossings/crossings.toml`, 2026-12-23, SIGNOFF FAIL). Two rows were missed at one crossing each: pulse_step gave 0.493 mV at sf (limit 0.5 mV), and supply_ripple 1.044 mV at ff, 1.62 V and 85 C (limit 1 mV). Both are listed in `signoff/pending`. Every other row held. `doc/crossings.md` has the corners, the results and the causes.
 
 ### Model
 

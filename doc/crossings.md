@@ -35,30 +35,32 @@ The decoders contain no kit resistor or capacitor and no biased device, so the p
 
 ## Results
 
-Every row is met at every crossing. The figures come from `signoff run crossings/crossings.toml`, run on 2026-12-23 with the followers' filtered well and vrefl-referred capacitors and the preamp's replica-biased second stage, which ended with SIGNOFF PASS after 1329 s of simulation. The main string and the sub-string are extracted from their drawn layouts, and every other block is simulated from its schematic. The supply bench was added to the crossings with this run. The tot bench ran at the code whose threshold lies nearest 25 mV at each corner.
+The figures come from `signoff run crossings/crossings.toml`, run on 2026-12-23 with every analog leaf block extracted from its drawn layout and the followers' 4 pF bus filter and 6 pF load. Only the decoders and the load inverter are simulated from their SPICE netlists. The run ended with SIGNOFF FAIL after 983 s of simulation, because two rows were missed at one crossing each:
+- pulse_step of 0.493 mV at sf (limit 0.5 to 1.5 mV). The extracted preamp couples its tail to vth by 10 fF, mostly along the gate fingers of the threshold-side devices, so a pulse kicks vth harder at code 231, where vth sits 22 kOhm from a follower, than at code 232, where it sits on the follower. A scratch run at sf without that coupling gave 0.631 mV.
+- supply_ripple of 1.044 mV at ff_1v62_85c (limit 1 mV), for vss at 50 MHz and code 132, the case that also limits the fast CI corner (0.922 mV).
 
-The tightest cases are:
-- settling in 1.834 us at ss_rc_low (limit 2 us). The 2 pF on each tap bus slows the bus, and low resistor values do not make up for the slow transistors there.
-- supply ripple of 0.926 mV at ff_1v62_85c (limit 1 mV).
+Both stay listed in `signoff/pending` until they are mended. Every other row holds at every crossing. The tot bench ran at the code whose threshold lies nearest 25 mV at each corner.
+
+The other tightest cases are:
+- settling in 1.554 us at ss_rc_low (limit 2 us).
 - tail headroom of 152 mV at ss_rc_low, the same as at the slow CI corner.
-- delay of 2.749 ns at ss_rc_low, so the 3 ns stretch goal holds at every crossing.
-- pulse_step of 0.665 mV at sf (limit 0.5 to 1.5 mV).
-- phase margin of 72.5 degrees at ff_1v62_85c.
-- power of 0.809 mW at ibias_12u.
+- delay of 4.039 ns at ss_rc_low (limit 6 ns). The 3 ns stretch goal is missed at every crossing but ibias_12u and ff_rc_high, as at the CI corners.
+- phase margin of 80.6 degrees at ff_1v62_85c.
+- power of 0.808 mW at ibias_12u.
 
 | Corner | power (mW) | dnl (LSB) | tail_headroom (mV) | follower_stability (deg) | decode | settle (us) | delay (ns) | pulse_step (mV) | pulse_delay (ns) | tot_single | tot_monotonic | tot_span (ns) | function | supply_ripple (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_1v62_85c | 0.5902 | 0.1233 | 276.4 | 73.06 | 0 | 1.684 | 2.653 | 0.870 | 2.892 | 1 | 1 | 23.910 | 1.0 | 0.837 |
-| ss_1v98_m20c | 0.7044 | 0.1015 | 447.3 | 74.54 | 0 | 1.635 | 2.358 | 0.721 | 2.499 | 1 | 1 | 22.897 | 1.0 | 0.774 |
-| ff_1v62_85c | 0.6175 | 0.1236 | 414.0 | 72.51 | 0 | not run | 2.268 | 0.856 | 2.629 | 1 | 1 | 25.763 | 1.0 | 0.926 |
-| ff_1v62_m20c | 0.5679 | 0.1093 | 288.9 | 73.88 | 0 | not run | 2.201 | 0.867 | 2.566 | 1 | 1 | 23.970 | 1.0 | 0.765 |
-| ss_rc_low | 0.5409 | 0.1275 | 152.1 | 73.07 | not run | 1.834 | 2.749 | 0.860 | 2.968 | 1 | 1 | 23.405 | 1.0 | 0.803 |
-| ff_rc_high | 0.7955 | 0.1033 | 713.2 | 73.91 | not run | 1.213 | 2.112 | 0.802 | 2.325 | 1 | 1 | 23.216 | 1.0 | 0.786 |
-| sf | 0.6802 | 0.1119 | 311.1 | 73.80 | 0 | not run | 2.549 | 0.665 | 2.383 | 1 | 1 | 23.320 | 1.0 | 0.759 |
-| fs | 0.6483 | 0.1172 | 542.6 | 73.16 | 0 | not run | 2.318 | 0.877 | 2.702 | 1 | 1 | 24.025 | 1.0 | 0.809 |
-| ibias_8u | 0.5221 | 0.1351 | 446.6 | 74.25 | not run | 1.601 | 2.715 | 0.757 | 2.854 | 1 | 1 | 22.830 | 1.0 | 0.814 |
-| ibias_12u | 0.8088 | 0.0985 | 405.7 | 72.94 | not run | not run | 1.996 | 0.788 | 2.297 | 1 | 1 | 23.408 | 1.0 | 0.771 |
+| ss_1v62_85c | 0.5878 | 0.1233 | 276.3 | 80.9 | 0.0 | 1.381 | 3.761 | 0.808 | 3.976 | 1.0 | 1.0 | 24.043 | 1.0 | 0.942 |
+| ss_1v98_m20c | 0.7007 | 0.1025 | 447.3 | 81.88 | 0.0 | 1.31 | 3.645 | 0.541 | 3.551 | 1.0 | 1.0 | 23.389 | 1.0 | 0.74 |
+| ff_1v62_85c | 0.6198 | 0.1236 | 414.2 | 80.55 | 0.0 | not run | 3.118 | 0.767 | 3.564 | 1.0 | 1.0 | 26.072 | 1.0 | 1.044 |
+| ff_1v62_m20c | 0.5707 | 0.1093 | 288.9 | 81.44 | 0.0 | not run | 3.142 | 0.77 | 3.521 | 1.0 | 1.0 | 24.341 | 1.0 | 0.793 |
+| ss_rc_low | 0.5387 | 0.1285 | 152.0 | 80.93 | not run | 1.554 | 4.039 | 0.757 | 4.142 | 1.0 | 1.0 | 23.222 | 1.0 | 0.801 |
+| ff_rc_high | 0.7981 | 0.1033 | 713.4 | 81.54 | not run | 1.355 | 2.874 | 0.695 | 3.228 | 1.0 | 1.0 | 23.123 | 1.0 | 0.883 |
+| sf | 0.6784 | 0.113 | 311.4 | 81.38 | 0.0 | not run | 3.623 | 0.493 | 3.341 | 1.0 | 1.0 | 23.783 | 1.0 | 0.802 |
+| fs | 0.6495 | 0.1162 | 542.5 | 80.99 | 0.0 | not run | 3.272 | 0.784 | 3.734 | 1.0 | 1.0 | 24.499 | 1.0 | 0.906 |
+| ibias_8u | 0.5217 | 0.1362 | 446.6 | 81.74 | not run | 1.285 | 4.006 | 0.609 | 4.039 | 1.0 | 1.0 | 23.161 | 1.0 | 0.928 |
+| ibias_12u | 0.8084 | 0.0985 | 405.8 | 80.85 | not run | not run | 2.916 | 0.684 | 3.157 | 1.0 | 1.0 | 23.814 | 1.0 | 0.765 |
 
 The limits are those of `signoff/madstep.toml`: power at most 1.0 mW, dnl at most 0.5 LSB, tail_headroom at least 100 mV, follower_stability at least 60 degrees, no decode errors, settle at most 2 us, delay and pulse_delay at most 6 ns, pulse_step from 0.5 to 1.5 mV, exactly one pulse at 5 fC, a monotonic ToT, a span of at least 6 ns, every pulse of the train correct and supply_ripple at most 1 mV.
 
-An earlier run of 2026-12-22, with the schematic strings and the followers and preamp before these changes, also met every row. Its tightest delay was 5.15 ns at ibias_8u.
+An earlier run of 2026-12-23, with only the strings extracted and the followers' 2 pF bus filter and 3 pF load, met every row, with 0.926 mV of supply ripple at ff_1v62_85c, pulse_step of 0.665 mV at sf and a tightest delay of 2.749 ns at ss_rc_low. A run of 2026-12-22, with the schematic strings and the followers and preamp before those changes, also met every row.
