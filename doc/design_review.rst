@@ -53,9 +53,7 @@ bench or row that now covers it, or the pending key where that part comes later.
      - The preamp pair's Cgs coupled the moving common source into vth (high source
        resistance), which cut a 20 mV overdrive to about 7 mV for a few ns.
      - Moderate
-     - 2 pF of MIM from vth to vrefl and a vth source resistance of at most 50 kOhm. The
-       hold capacitor went to 4 pF when the drawn preamp's kick missed pulse_step at the
-       sf crossing (``doc/failures.md``).
+     - 2 pF of MIM from vth to vrefl and a vth source resistance of at most 50 kOhm.
      - ``delay`` prints ``vth_kick_mv``; see also case 9.
    * - 6
      - The settle bench ended every step on sub nodes 0 and 1 and missed node 4, which has
@@ -187,9 +185,8 @@ bench or row that now covers it, or the pending key where that part comes later.
      - Every port is a pin shape at the cell edge. The gate lines leave at the bottom edge
        on metal 2, the buses, vth and the references at the sides on metal 3, and the
        string ends at the top. vdd and vss are metal 1 rails across each cell. A metal 5
-       shield on vrefl covers the plates of the hold capacitor, which raised the
-       extracted vth-to-vrefl wiring from 90 to 162 fF over two units (327 fF over the
-       four units of today). ``make layout`` writes a LEF of
+       shield on vrefl covers both plates of the hold capacitor, which raised the
+       extracted vth-to-vrefl wiring from 90 to 162 fF. ``make layout`` writes a LEF of
        each cell with Magic, with every shape other than the pins as obstruction.
      - ``lef`` of both string configurations, which list the LEF.
    * - 18

@@ -5,7 +5,7 @@ madstep is the programmable-threshold time-over-threshold discriminator of one d
 ```
  vrefh --+ main string 32 x 2 kOhm      even taps -> bus_even -> follower --+
          | 33 complementary switches                                      |  sub-string 8 x 25 kOhm
- vrefl --+ (= shaper baseline)          odd taps  -> bus_odd  -> follower --+  9 node switches --> vth (4 pF to vrefl)
+ vrefl --+ (= shaper baseline)          odd taps  -> bus_odd  -> follower --+  9 node switches --> vth (2 pF to vrefl)
  code[7:3] -> decode_main -> 33 tap enables
  code[3:0] -> decode_sub  -> 9 node enables (orientation follows code[3])
  in (1 kOhm shaper output) -> preamp (lvt PMOS pair, clamped first stage, second stage) -> output stage -> tot
@@ -106,7 +106,7 @@ Layout choices:
 
 - Every input pair is interleaved ABBA with a dummy unit at each end, and its mirror is interleaved the same way on the same axis, with the tail units beside the pair. The bias block interleaves its copy with the ibias diode.
 - Each cell has a p-tap guard ring, every n-well its own n-tap ties, and vdd and vss rails. The follower's pair sits in its own n-well on `well`.
-- The follower's twelve MIM units (two on the well, four on the tap bus, six on the output) sit in a 6 x 4 array whose end columns and free places are dummies with both plates on ref, and a metal 5 sheet on ref covers the array. The sub-string's hold capacitor, four units in one column, is covered by a metal 5 shield on vrefl. The preamp's clamp lies between two dummy bodies on vss.
+- The follower's twelve MIM units (two on the well, four on the tap bus, six on the output) sit in a 6 x 4 array whose end columns and free places are dummies with both plates on ref, and a metal 5 sheet on ref covers the array. The sub-string's hold capacitor is covered by a metal 5 shield on vrefl. The preamp's clamp lies between two dummy bodies on vss.
 - The strings' switch-row taps are strapped on metal 1 at every contact and joined to the guard ring. vth and the tap buses run above the switch row, clear of the gate lines.
 - Every port is a pin shape at the cell edge, and `make layout` writes a LEF of each cell with Magic, with every other shape as obstruction (`build/lef/`, not committed).
 

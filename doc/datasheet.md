@@ -4,7 +4,7 @@ madstep is the discriminator of one drift-tube readout channel, in SKY130 at 1.8
 
 ## Design
 
-The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. The follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, and the follower's 6 pF load and a 4 pF capacitor on its input bus return to vrefl, so that the threshold is held against its own reference and not against a supply. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 4 pF of MIM to vrefl.
+The main string has 32 segments of 2 kOhm (res_high_po, 2.85 um wide) between vrefl and vrefh, which sit at the shaper baseline (0.35 V) and 256 mV above it. Its 33 taps are 8 mV apart. Main code M = code[7:3] closes taps M and M+1 through complementary switches. Even taps go to one bus and odd taps to the other, and each bus is buffered by a five-transistor follower with a pfet_01v8_lvt input pair. The follower pair's well is held at vdd through 500 kOhm and tied to its common source by 2 pF, and the follower's 6 pF load and a 4 pF capacitor on its input bus return to vrefl, so that the threshold is held against its own reference and not against a supply. A sub-string of 8 x 25 kOhm (res_high_po, 1.41 um wide) lies between the two follower outputs. Sub code S = code[2:0] closes node S, counted from the even end, when M is even and node 8-S when M is odd. The selected node is the threshold vth, held by 2 pF of MIM to vrefl.
 
 This leap-frog decoding keeps the shared tap on its follower at a major step and moves only the other follower. With follower offsets a (even) and b (odd), every step is 1 mV +- (a-b)/8, the major steps included, so the follower mismatch enters the DNL divided by eight. The sub-string draws about 40 nA from the upper follower into the lower one, and the followers' output resistance turns it into a small error that follows the orientation, so the major steps carry about 7/4 of it. The sub-string is 100 times the followers' output resistance to keep that term near 0.1 LSB.
 
@@ -15,7 +15,7 @@ The threshold code is held by `madstep_ctrl`, a small standard-cell block in sky
 ```
  vrefh --+ main string 32 x 2 kOhm      even taps -> bus_even -> follower --+
          | 33 complementary switches                                      |  sub-string 8 x 25 kOhm
- vrefl --+ (= shaper baseline)          odd taps  -> bus_odd  -> follower --+  9 node switches --> vth (4 pF to vrefl)
+ vrefl --+ (= shaper baseline)          odd taps  -> bus_odd  -> follower --+  9 node switches --> vth (2 pF to vrefl)
  code[7:3] -> decode_main -> 33 tap enables
  code[3:0] -> decode_sub  -> 9 node enables (orientation follows code[3])
  in (1 kOhm shaper output) -> preamp (lvt PMOS pair, clamped first stage, second stage) -> output stage -> tot
