@@ -281,7 +281,6 @@ SUB_VIA = 54.665
 ROW_SUB = 65.935
 MIM_X = 42.0
 MIM_PITCH = 23.61  # capm plates 1.4 um apart over one merged bottom plate
-MIM_UNITS = 4
 
 
 def sub_string(units):
@@ -313,23 +312,21 @@ def sub_string(units):
     left, right = gap(-1) + 0.755 - 0.6, gap(9) + 0.755 + 0.6
     sheet.switch_taps(left, right)
 
-    # Hold capacitor: four units stacked in one column, so that all see the same edges, on
+    # Hold capacitor: two units stacked in one array, so that both see the same edges, on
     # one metal 3 bottom plate (vrefl) with the top plates (vth) joined on metal 4.
     bottom = 12.805  # plates clear of the guard ring
-    for index in range(MIM_UNITS):
+    for index in range(2):
         sheet.place("mim", MIM_X, bottom + index * MIM_PITCH)
-    for index in range(MIM_UNITS - 1):
-        low = bottom + index * MIM_PITCH
-        sheet.box(MET4, MIM_X - 11.64, low + 10.91, MIM_X + 10.18, low + MIM_PITCH - 10.91)
-        sheet.box(MET4, MIM_X + 11.535, low + 11.245, MIM_X + 12.015, low + MIM_PITCH - 11.245)
-        sheet.box(MET3, MIM_X - 12.035, low + 11.305, MIM_X + 12.035, low + MIM_PITCH - 11.305)
+    sheet.box(MET4, MIM_X - 11.64, bottom + 10.91, MIM_X + 10.18, bottom + MIM_PITCH - 10.91)
+    sheet.box(MET4, MIM_X + 11.535, bottom + 11.245, MIM_X + 12.015, bottom + MIM_PITCH - 11.245)
+    sheet.box(MET3, MIM_X - 12.035, bottom + 11.305, MIM_X + 12.035, bottom + MIM_PITCH - 11.305)
 
-    # The metal 5 shield over every plate sits on vrefl, the threshold's own reference, so a
+    # The metal 5 shield over both plates sits on vrefl, the threshold's own reference, so a
     # wire of the level above couples to vrefl and not to vth.
     middle = bottom + MIM_PITCH / 2
     sheet.box(MET4, MIM_X + 11.535, middle - 0.59, MIM_X + 13.2, middle + 0.59)
     sheet.via("via4", MIM_X + 12.61, middle)
-    sheet.box(MET5, MIM_X - 12.4, bottom - 11.7, MIM_X + 13.41, bottom + (MIM_UNITS - 1) * MIM_PITCH + 11.7)
+    sheet.box(MET5, MIM_X - 12.4, bottom - 11.7, MIM_X + 13.41, bottom + MIM_PITCH + 11.7)
 
     box = sheet.cell.bounding_box()
     top = box[1][1] + 1.2

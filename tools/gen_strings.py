@@ -57,9 +57,8 @@ def sub_string():
         lines.append(f"XMP{index} vth ensubb{index} {nodes[index]} vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 {fet_geometry(1)}")
     lines.append("")
     lines.append("* HOLD CAPACITOR")
-    lines.append("XC0 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF a unit; four units bound the kick of the drawn preamp on vth, which two left at 0.49 mV of pulse_step at sf. Returned to vrefl, the baseline that the input rides on, and not to a rail")
-    for index in range(1, 4):
-        lines.append(f"XC{index} vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21")
+    lines.append("XC0 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF; two units bound the preamp kick on vth. Returned to vrefl, the baseline that the input rides on, and not to a rail")
+    lines.append("XC1 vth vrefl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21")
     lines.append(".ends madstep_substring")
     return "\n".join(lines) + "\n"
 
