@@ -178,3 +178,9 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the 20 mV delay rose from 2.78 to 4.184 ns at slow (3.356 ns at tt) once the preamp was extracted (`signoff run signoff/madstep.toml`).
 - **Cause:** the drawn preamp adds 69 fF on n1, 147 fF on the tail and 17 fF on out, against the 5 fF estimates on n1 and out. Of the n1 wiring, 38 fF is to the tail, from the drain strips of the 20 pair units lying beside their source strips. Scratch runs of the delay bench at slow on the extracted netlist gave 3.22 ns without the n1 wiring, 3.62 ns without the tail wiring, 3.59 ns without the out and r wiring, and 2.865 ns without any of the preamp's wiring, so no single layout change reaches 3 ns.
 - **Fix:** none yet. The 6 ns row is met, and `delay_stretch` is in `signoff/pending`.
+
+## Hold capacitor of four units
+
+- **Failed:** the pulse_step miss at the sf crossing (0.493 mV, limit 0.5 mV) comes from the drawn preamp, which couples its tail to vth by 10 fF, mostly along the gate fingers of the threshold-side devices. A pulse then kicks vth by 0.90 mV at code 231, where vth sits about 22 kOhm from a follower, and by 0.30 mV at code 232, where it sits on the follower. A hold capacitor of four units (4 pF) in place of two gave 0.828 mV at sf and 0.810 mV of supply ripple at ff_1v62_85c in scratch runs, but the whole runs then gave settling in 2.094 us at slow (`signoff run signoff/madstep.toml` on a clean clone) and 2.019 us at ff_rc_high (`make crossings`), over the 2 us limit.
+- **Cause:** the settling time of vth grows with the hold capacitor at the high-resistance corners, which the scratch run at ss_rc_low did not show.
+- **Fix:** none. The two-unit hold capacitor stays, and both crossing misses stay in `signoff/pending`. A three-unit capacitor (0.713 mV at sf and 0.893 mV at ff_1v62_85c in scratch runs) was not run whole.
