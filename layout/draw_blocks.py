@@ -24,6 +24,15 @@ def load_units(folder):
     return units
 
 
+# PLACEMENT
+def place_mirrored(sheet, unit, x, y):
+    sheet.cell.add(gdstk.Reference(sheet.units[unit], (x, y), x_reflection=True))
+
+
+def place_turned(sheet, unit, x, y):
+    sheet.cell.add(gdstk.Reference(sheet.units[unit], (x, y), rotation=math.pi / 2))
+
+
 # FOLLOWER OTA
 UNITS += ["ota_pair", "ota_tail", "ota_mirror", "ota_res", "mim"]
 
@@ -40,7 +49,6 @@ OTA_RES_Y = 101.0
 OTA_RES_PITCH = 1.6
 OTA_TOP = 150.0
 OTA_RIGHT = 181.56
-OTA_HALF_TURN = 3.141592653589793
 OTA_RPM = (86, 20)  # poly resistor implant
 
 
@@ -165,7 +173,7 @@ def follower_ota(units):
         for row, y in enumerate(rows):
             flip = -1 if column == mirrored else 1
             if flip < 0:
-                sheet.cell.add(gdstk.Reference(units["mim"], (x, y), rotation=OTA_HALF_TURN, x_reflection=True))
+                sheet.cell.add(gdstk.Reference(units["mim"], (x, y), rotation=math.pi, x_reflection=True))
             else:
                 sheet.place("mim", x, y)
             if (column, row) not in active:
@@ -229,7 +237,7 @@ def follower_ota(units):
     # the end units see the same neighbours in etch.
     res_y = [OTA_RES_Y + index * OTA_RES_PITCH for index in range(12)]
     for y in res_y:
-        sheet.cell.add(gdstk.Reference(units["ota_res"], (OTA_RES_X, y), rotation=OTA_HALF_TURN / 2))
+        place_turned(sheet, "ota_res", OTA_RES_X, y)
     sheet.box(OTA_RPM, OTA_RES_X - 27.28, res_y[0] - 0.635, OTA_RES_X + 27.28, res_y[-1] + 0.635)
     for y in (res_y[0], res_y[-1]):
         sheet.box(MET1, 0.6, y - 0.15, OTA_RES_X + 27.05, y + 0.15)
@@ -292,14 +300,6 @@ TOP = Y_VDD + 0.5
 # metal 3 trunks
 TRUNK = {"vth": -2.0, "in": 2.0, "r": -4.0, "out": 4.0, "d1": -6.0, "n1": 6.0, "vbp": -14.0}
 TAIL_TRUNKS = (-10.0, 10.0)
-
-
-def place_mirrored(sheet, unit, x, y):
-    sheet.cell.add(gdstk.Reference(sheet.units[unit], (x, y), x_reflection=True))
-
-
-def place_turned(sheet, unit, x, y):
-    sheet.cell.add(gdstk.Reference(sheet.units[unit], (x, y), rotation=math.pi / 2))
 
 
 class Row:
