@@ -10,7 +10,7 @@ import gdstk
 
 from draw_dac import Sheet, write  # noqa: F401  (the helpers that every block shares)
 from draw_dac import MET1, MET2, MET3, MET4, MET5, NWELL, PSDM, NSDM  # noqa: F401
-from draw_dac import TAP, LI
+from draw_dac import TAP, LI, LICON
 
 UNITS = []  # unit devices that the blocks below read, written by layout/units.tcl
 
@@ -713,7 +713,201 @@ def bias(units):
     return sheet.cell
 
 
-BLOCKS = [follower_ota, preamp, output_stage, bias]  # the draw functions above
+# BIAS DISTRIBUTION
+UNITS += ["biasdist_n", "biasdist_nc", "biasdist_p", "biasdist_pc", "biasdist_res"]
+DIST_PITCH = 13.4  # 0.82 um between the diffusions of neighbouring 12 um gates
+DIST_CASCODE = 5.0  # a cascode sits this far right of its mirror unit, so their right strips line up
+DIST_RING = 6.9  # ring centre line from the centre of an end unit
+DIST_LEFT = 1.3  # inner rings' left sides; the outer ring's is at 0
+DIST_Y_N = 5.9
+DIST_N_ROWS = 9.51  # 1.2 um between the NMOS diffusions
+DIST_P_ROWS = 22.36  # 2 um between the PMOS diffusions, for the n-tap line
+DIST_Y_R0 = 5.0
+DIST_Y_R1 = 9.0
+DIST_HEAD = 11.0  # head contacts of a resistor unit from its centre
+DIST_N_PATTERN = "DABBAD"  # A is MN0 with MC0, B is MN1 with MC1
+DIST_P_PATTERN = [None, 4, 3, 2, 1, 0, 0, 1, 2, 3, 4, None]  # k is MPk with MQk; None is a dummy
+DIST_P_DRAINS = ["vbp", "ibias0", "ibias1", "ibias2", "ibias3"]  # of MQ0 to MQ4
+
+
+def dummy_plate(sheet, x, y0, y1, half, side, y_reach):
+    """Gate, source and drain of an end unit on one metal 1 plate, run out to the ring side."""
+    sheet.box(MET1, x - half, y0, x + half, y1)
+    sheet.box(MET1, side, y_reach - 0.5, x, y_reach + 0.5)
+
+
+def li_tap_line(sheet, x0, x1, y):
+    """An n-tap line contacted on li alone, so metal 1 crosses it freely. Its ends run into the
+    ring sides at x0 and x1, and its contacts stop short of the ring's."""
+    sheet.box(TAP, x0, y - 0.205, x1, y + 0.205)
+    sheet.box(LI, x0, y - 0.165, x1, y + 0.165)
+    sheet.box(NSDM, x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    count = int((x1 - x0 - 1.2) / 0.51) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.255
+    for index in range(count):
+        sheet.square(LICON, start + index * 0.51, y, 0.085)
+
+
+def bias_distribution(units):
+    sheet = Sheet("madstep_biasdist", units)
+    pitch, shift = DIST_PITCH, DIST_CASCODE
+    x_left = DIST_LEFT
+
+    # NMOS rows
+    y_n = DIST_Y_N
+    y_nc = y_n + DIST_N_ROWS
+    n_xs = [x_left + DIST_RING + index * pitch for index in range(len(DIST_N_PATTERN))]
+    n_right = n_xs[-1] + DIST_RING
+    n_bottom, n_top = y_n - 4.8, y_nc + 4.8
+
+    # PMOS rows
+    w_bottom = n_top + 2.0
+    y_pc = w_bottom + 10.9
+    y_p = y_pc + DIST_P_ROWS
+    w_top = y_p + 10.9
+    p_xs = [x_left + DIST_RING + index * pitch for index in range(len(DIST_P_PATTERN))]
+    w_right = p_xs[-1] + DIST_RING
+
+    # outer ring, edges and the vertical routes on metal 3
+    outer_right, outer_top = w_right + 1.3, w_top + 1.3
+    left, right = -0.33, outer_right + 0.33
+    x_vgn = n_right + 2.5
+    x_vcp = x_vgn + 3.0
+    x_ib = x_vgn + 2 * DIST_HEAD
+    x_vbp = x_vcp + 2 * DIST_HEAD
+
+    # INPUT MIRROR
+    # MN0 takes the outer columns and MN1 the inner ones (ABBA), so both share one centroid
+    # and a linear gradient cancels, with a dummy at each end for the same etch on every
+    # active column. Every mirror unit has its source on the left, so a source and drain
+    # asymmetry is the same in both devices. Each cascode sits over its own mirror unit with
+    # its source on the right, above the mirror drain.
+    active = []
+    for x, role in zip(n_xs, DIST_N_PATTERN):
+        sheet.place("biasdist_n", x, y_n)
+        if role == "D":
+            side = x_left if x < n_xs[2] else n_right
+            dummy_plate(sheet, x, y_n - 4.235, y_n + 4.155, 6.26, side, y_n)
+            continue
+        active.append((x, role))
+        sheet.place("biasdist_nc", x + shift, y_nc)
+        sheet.box(MET1, x + 6.03, y_n + 4.155, x + 6.26, y_nc - 4.155)  # drain up to the cascode source
+    sheet.box(MET1, active[0][0] - 5.98, y_n - 4.235, active[-1][0] + 5.98, y_n - 4.005)
+    sheet.box(MET1, active[0][0] + shift - 0.98, y_nc + 4.005, active[-1][0] + shift + 0.98, y_nc + 4.235)
+
+    # sources, the two cascode nodes and the cascode drains
+    y_vss = y_n - 2.0
+    sheet.hline(MET2, y_vss, x_left, n_right, 0.3)
+    for x in (x_left, n_right):
+        sheet.via("via1", x, y_vss)
+    for x, role in active:
+        sheet.via("via1", x - 6.145, y_vss)
+    tracks = {"A": (y_n, y_nc - 2.0, x_vgn), "B": (y_n + 2.0, y_nc + 1.0, x_vcp)}
+    for role, (y_source, y_drain, x_out) in tracks.items():
+        strips = [x + 6.145 for x, other in active if other == role]
+        sheet.hline(MET2, y_source, strips[0] - 0.16, strips[-1] + 0.16, 0.3)
+        drains = [x + shift - 1.145 for x, other in active if other == role]
+        sheet.hline(MET2, y_drain, drains[0] - 0.16, x_out + 0.2, 0.3)
+        for x in strips:
+            sheet.via("via1", x, y_source)
+        for x in drains:
+            sheet.via("via1", x, y_drain)
+        sheet.via("via2", x_out, y_drain)
+
+    # vgn from the mirror gates out under the dummy
+    y_gate = y_n - 4.12
+    sheet.via("via1", active[-1][0] + 4.0, y_gate)
+    sheet.hline(MET2, y_gate, active[-1][0] + 4.0, x_vgn + 0.2, 0.3)
+    sheet.via("via2", x_vgn, y_gate)
+
+    # ibias from the left edge along the cascode gates to R0
+    y_ibias = y_nc + 4.12
+    sheet.via("via1", active[-1][0] + shift, y_ibias)
+    sheet.hline(MET2, y_ibias, left, x_ib + 0.2, 0.3)
+    sheet.via("via2", x_ib, y_ibias)
+
+    # RESISTORS
+    # R0 and R1 only set the cascodes' headroom, so they are neither matched nor given dummies.
+    for x, y in ((x_vgn + DIST_HEAD, DIST_Y_R0), (x_vcp + DIST_HEAD, DIST_Y_R1)):
+        place_turned(sheet, "biasdist_res", x, y)
+        for end in (-DIST_HEAD, DIST_HEAD):
+            ota_stack(sheet, x + end, y, 1, 3)
+    sheet.vline(MET3, x_vgn, y_gate - 0.2, tracks["A"][1] + 0.2, 0.4)
+    sheet.vline(MET3, x_ib, DIST_Y_R0 - 0.2, y_ibias + 0.2, 0.4)
+
+    # OUTPUT MIRROR
+    # Each device takes two columns placed symmetrically about the centre, MP0 in the middle
+    # two, so that all five share one centroid and each copy sees the gradient that its diode
+    # sees. A dummy at each end gives the end columns the same neighbours in etch. The cascode
+    # row has no dummies, since a cascode's threshold reaches the copy only through the small
+    # change that it makes in VSD.
+    columns = []
+    for x, device in zip(p_xs, DIST_P_PATTERN):
+        sheet.place("biasdist_p", x, y_p)
+        if device is None:
+            side = x_left if x < p_xs[5] else w_right
+            dummy_plate(sheet, x, y_p - 10.18, y_p + 10.255, 6.26, side, y_p + 5.0)
+            continue
+        columns.append((x, device))
+        sheet.place("biasdist_pc", x + shift, y_pc)
+        sheet.box(MET1, x + 6.03, y_pc + 10.18, x + 6.26, y_p - 10.18)  # drain down to the cascode source
+    sheet.box(MET1, columns[0][0] - 5.98, y_p + 10.025, columns[-1][0] + 5.98, y_p + 10.255)
+    sheet.box(MET1, columns[0][0] + shift - 0.98, y_pc - 10.255, columns[-1][0] + shift + 0.98, y_pc - 10.025)
+
+    # The rows are over 15 um from the ring between them (LU.3), so an n-tap line runs there.
+    li_tap_line(sheet, x_left, w_right, y_pc + 11.18)
+
+    # sources on vdd, the five cascode nodes and the drains
+    y_vdd = y_p - 8.0
+    sheet.hline(MET2, y_vdd, x_left, w_right, 0.3)
+    for x in (x_left, w_right):
+        sheet.via("via1", x, y_vdd)
+    for x, device in columns:
+        sheet.via("via1", x - 6.145, y_vdd)
+    for device, name in enumerate(DIST_P_DRAINS):
+        xs = [x for x, other in columns if other == device]
+        y_node = y_p - 6.0 + 2.0 * device
+        y_drain = y_pc - 6.0 + 3.0 * device
+        sheet.hline(MET2, y_node, xs[0] + 5.985, xs[-1] + 6.305, 0.3)
+        end = x_vbp + 0.2 if device == 0 else right
+        sheet.hline(MET2, y_drain, xs[0] + 3.695, end, 0.3)
+        for x in xs:
+            sheet.via("via1", x + 6.145, y_node)
+            sheet.via("via1", x + shift - 1.145, y_drain)
+        if device == 0:
+            sheet.via("via2", x_vbp, y_drain)
+        else:
+            sheet.pin(MET2, name, right - 0.6, y_drain - 0.15, right, y_drain + 0.15)
+
+    # vcp and vbp up from R1 to the gate lines
+    y_vcp_gate, y_vbp_gate = y_pc - 10.14, y_p + 10.14
+    ota_stack(sheet, x_vcp, y_vcp_gate, 1, 3)
+    ota_stack(sheet, x_vbp, y_vbp_gate, 1, 3)
+    sheet.vline(MET3, x_vcp, DIST_Y_R1 - 0.2, y_vcp_gate + 0.2, 0.4)
+    sheet.vline(MET3, x_vbp, DIST_Y_R1 - 0.2, y_vbp_gate + 0.2, 0.4)
+
+    # TAPS AND WELL
+    sheet.ring(x_left, n_bottom, n_right, n_top, PSDM)
+    sheet.ring(x_left, w_bottom, w_right, w_top, NSDM)
+    sheet.box(NWELL, x_left - 0.385, w_bottom - 0.385, w_right + 0.385, w_top + 0.385)
+    sheet.ring(0, 0, outer_right, outer_top, PSDM)
+    for x in (x_left, (x_left + n_right) / 2, n_right):
+        sheet.vline(MET1, x, 0, n_bottom, 0.4)
+    for x in (x_left + 20.0, (x_left + w_right) / 2, w_right - 20.0):
+        sheet.via("via1", x, w_top)
+        sheet.via("via1", x, outer_top + 1.0)
+        sheet.vline(MET2, x, w_top, outer_top + 1.0, 0.3)
+
+    # PORTS
+    sheet.rails(left, right, 0, outer_top + 1.0)
+    sheet.pin(MET2, "ibias", left, y_ibias - 0.15, left + 0.6, y_ibias + 0.15)
+    sheet.label(MET3, "vbp", x_vbp, y_p)
+    sheet.label(MET3, "vcp", x_vcp, y_nc)
+    sheet.label(MET3, "vgn", x_vgn, y_n)
+    return sheet.cell
+
+
+BLOCKS = [follower_ota, preamp, output_stage, bias, bias_distribution]  # the draw functions above
 
 
 def main():

@@ -46,4 +46,13 @@ unit madstep_unit_out_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 guard 0 topc 0 botc
 unit madstep_unit_bias_n sky130_fd_pr__nfet_01v8 {w 4 l 2 guard 0 topc 1 botc 0}
 unit madstep_unit_bias_p sky130_fd_pr__pfet_01v8 {w 10 l 1 guard 0 topc 0 botc 1}
 
+# BIAS DISTRIBUTION
+# One finger each and no guard ring. Every gate contact faces away from the unit that the
+# script stacks it with, so the strips between a mirror row and its cascode row join straight.
+unit madstep_unit_biasdist_n sky130_fd_pr__nfet_01v8 {w 8 l 12 guard 0 topc 0 botc 1}
+unit madstep_unit_biasdist_nc sky130_fd_pr__nfet_01v8 {w 8 l 2 guard 0 topc 1 botc 0}
+unit madstep_unit_biasdist_p sky130_fd_pr__pfet_01v8_lvt {w 20 l 12 guard 0 topc 1 botc 0}
+unit madstep_unit_biasdist_pc sky130_fd_pr__pfet_01v8_lvt {w 20 l 2 guard 0 topc 0 botc 1}
+unit madstep_unit_biasdist_res sky130_fd_pr__res_high_po_0p35 {l 20 guard 0}
+
 quit -noprompt
