@@ -31,6 +31,8 @@ Xload3 tot3 0 0 vdd vdd load3 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* Newton from scratch fails near a trip point, so gmin stepping starts at once.
+option noopiter
 op
 let half = v(vdd) / 2
 set supply = $&v(vdd)
@@ -49,15 +51,14 @@ let done = vector(4) * 0
 let best = vector(4) * 0 + $global
 let best_error = vector(4) * 0 + 1
 let best_signed = vector(4) * 0
-let low = vector(4) * 0 + 0.335
-let high = vector(4) * 0 + 0.415
+let low = vector(4) * 0 + 0.353
+let high = vector(4) * 0 + 0.398
 let trip = vector(4) * 0
 
-* A DC sweep point takes about 45 Newton iterations at the trip point, so the
-* trip points are found by bisection on operating points: one operating point
-* halves the bracket of all four channels at once.
+* A DC sweep point near the trip point takes 45 to 60 Newton iterations on the
+* extracted array, so the trip points are found by bisection on operating
+* points instead, each of which halves the bracket of all four channels.
 set round = 0
-set final = 0
 while $round < 12
   foreach ch 0 1 2 3
     let code = codes[$ch]
@@ -74,13 +75,13 @@ while $round < 12
   end
 
   * BISECTION
-  * 13 halvings take the 80 mV bracket of round 0, and 9 the 4 mV bracket of
-  * later rounds, below 10 uV.
+  * 11 halvings take the 45 mV bracket of round 0, and 8 the 3 mV bracket of
+  * later rounds, to about 20 uV.
   let first_low = low
   let first_high = high
-  set halvings = 9
+  set halvings = 8
   if $round = 0
-    set halvings = 13
+    set halvings = 11
   end
   set halving = 0
   while $halving < $halvings
@@ -108,9 +109,6 @@ while $round < 12
     if stuck > 0
       echo "equalise_outside $round $ch"
     end
-  end
-  if $final = 1
-    break
   end
 
   * NEXT CODES
@@ -172,23 +170,19 @@ while $round < 12
       end
     end
   end
-
-  * KEPT CODES
-  * When every channel has stopped, the kept codes are set and measured again.
   if $pending = 0
-    let codes = best
-    let trip = best_signed + $target
-    set final = 1
+    break
   end
-  let low = trip - 0.002
-  let high = trip + 0.002
+  let low = trip - 0.0015
+  let high = trip + 0.0015
   let next = $round + 1
   set round = $&next
 end
 
+* KEPT CODES
 foreach ch 0 1 2 3
-  let error = trip[$ch] - $target
-  let code = codes[$ch]
+  let error = best_signed[$ch]
+  let code = best[$ch]
   echo "equalise_kept $ch $&code $&error"
 end
 echo "equalise_rounds $round"
