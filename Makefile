@@ -7,6 +7,11 @@ DRAWN := madstep_mainstring madstep_substring madstep_ota5t madstep_preamp madst
 
 TOT_CHARGES := 2,5,10,20,30,40,50,100,100
 TOT_STARTS := 0.5e-6,1.5e-6,2.5e-6,3.5e-6,4.5e-6,5.5e-6,6.5e-6,7.5e-6,8.5e-6
+# channel 0 alone, then all four channels; benches/post_crosstalk.py holds the same times
+CROSSTALK_LONE := 0.2e-6
+CROSSTALK_ALL := 0.9e-6
+CROSSTALK_END := 1.5e-6
+CROSSTALK_INPUTS := $(foreach channel,0 1 2 3,$(STIMULUS)/crosstalk$(channel).inc)
 
 .PHONY: all netlists stimulus layout model flow pictures test signoff crossings tables clean \
 	model-runs model-samples model-records model-plots
@@ -17,7 +22,7 @@ netlists:
 	$(PYTHON) tools/gen_strings.py
 	$(PYTHON) tools/gen_decoders.py
 
-stimulus: $(STIMULUS)/tot.inc $(STIMULUS)/unit.inc
+stimulus: $(STIMULUS)/tot.inc $(STIMULUS)/unit.inc $(CROSSTALK_INPUTS)
 
 layout:
 	mkdir -p build/gds/units
@@ -82,3 +87,13 @@ $(STIMULUS)/unit.inc: madstep/shaper.py Makefile
 	mkdir -p $(STIMULUS)
 	$(PYTHON) -m madstep.shaper $@ --charges 1 --starts 20e-9 --tend 400e-9 \
 		--baseline 0 --name unit --pos unit --neg 0 --tol 1e-7
+
+$(STIMULUS)/crosstalk0.inc: madstep/shaper.py Makefile
+	mkdir -p $(STIMULUS)
+	$(PYTHON) -m madstep.shaper $@ --charges 100,100 --starts $(CROSSTALK_LONE),$(CROSSTALK_ALL) \
+		--tend $(CROSSTALK_END) --baseline 0.35 --name in0_src --pos in0_src --neg 0
+
+$(filter-out %0.inc,$(CROSSTALK_INPUTS)): $(STIMULUS)/crosstalk%.inc: madstep/shaper.py Makefile
+	mkdir -p $(STIMULUS)
+	$(PYTHON) -m madstep.shaper $@ --charges 100 --starts $(CROSSTALK_ALL) \
+		--tend $(CROSSTALK_END) --baseline 0.35 --name in$*_src --pos in$*_src --neg 0
