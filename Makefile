@@ -7,7 +7,7 @@ DRAWN := madstep_mainstring madstep_substring madstep_ota5t madstep_preamp madst
 
 TOT_CHARGES := 2,5,10,20,30,40,50,100,100
 TOT_STARTS := 0.5e-6,1.5e-6,2.5e-6,3.5e-6,4.5e-6,5.5e-6,6.5e-6,7.5e-6,8.5e-6
-# channel 0 alone, then all four channels; benches/post_crosstalk.py holds the same times
+# channel 0 alone, then all four channels, at the times benches/post_crosstalk.py expects
 CROSSTALK_LONE := 0.2e-6
 CROSSTALK_ALL := 0.9e-6
 CROSSTALK_END := 1.5e-6

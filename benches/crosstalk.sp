@@ -40,8 +40,10 @@ Xload1 tot1 vss_pin vss_pin vdd_pin vdd_pin load1 sky130_fd_sc_hd__inv_1
 Xload2 tot2 vss_pin vss_pin vdd_pin vdd_pin load2 sky130_fd_sc_hd__inv_1
 Xload3 tot3 vss_pin vss_pin vdd_pin vdd_pin load3 sky130_fd_sc_hd__inv_1
 
-* KLU solves the four channels three times faster than the default solver.
-.options klu
+* KLU solves the four channels three times faster than the default solver. The idle vth
+* peaks for under 0.2 ns when channel 0 is hit or its output rises, and trtol=1 keeps that
+* peak within a few percent of a run with 0.05 ns steps.
+.options klu trtol=1
 
 .control
 set num_threads=1
@@ -117,8 +119,6 @@ echo "crosstalk_choice $best $&v(xarray.xch0.vth) $&v(xarray.xch1.vth) $&v(xarra
 destroy all
 
 save v(vdd_pin) v(vss_pin) v(tot0) v(tot1) v(tot2) v(tot3) v(xarray.xch0.vth) v(xarray.xch1.vth) v(xarray.xch2.vth) v(xarray.xch3.vth)
-* The rail and vth spikes at each output edge last tens of ps, which the truncation error
-* control resolves, so the largest step is only there to cross the quiet stretches.
 tran 0.5n 1.5u 0 2n
 write crosstalk.raw v(vdd_pin) v(vss_pin) v(tot0) v(tot1) v(tot2) v(tot3) v(xarray.xch0.vth) v(xarray.xch1.vth) v(xarray.xch2.vth) v(xarray.xch3.vth)
 .endc

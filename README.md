@@ -138,6 +138,44 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 `rtl/madstep_ctrl.sv` holds the code and `en` and decodes the code as the channel's decoders do. It resets to code 255 with `en` low. `tests/logic/` holds its Icarus testbench, which loads all 256 codes with both `en` values against a table written apart from the RTL, and its reset test. `flow/` takes it through the stock OpenROAD flow on sky130hd (`make flow`) and times it at the ss and ff corners with a 5 % derate. The logic rows above come from `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow` (2026-12-23).
 
+### Supply decoupling and crosstalk of the array
+
+The array's vdd and vss each reach the die through 0.5 Ohm and 2 nH of package. The bench `crosstalk` (`signoff/madstep_array.toml`) feeds them from its ideal sources through that model, with the references, codes, enables and shaper sources on the outside ground. Every channel runs at the code nearest 25 mV. Channel 0 alone takes 100 fC at 0.2 us, and all four take 100 fC at 0.9 us. The corners carry no mismatch and the four channels are identical, so channel 0's lone hit stands for the lone hit of each channel.
+
+Without decoupling the die holds about 7 pF of device and wiring capacitance (the rails ring at 966 MHz at tt), and the idle channels' vth moves by more than the 0.5 mV limit. The port list is fixed, so the output stages cannot have their own supply pins, and the array carries `madstep_decap` instead. We ran the bench with the decap and, in a copy of each run with the decap's devices removed, without it. Bounce is the peak-to-peak of vdd less vss at the array.
+
+| Corner | Decoupling | Bounce, channel 0 alone | Bounce, all four | Idle vth movement |
+|---|---|---|---|---|
+| tt | none | 10.8 mV | 42.3 mV | 1.09 mV |
+| tt | madstep_decap | 1.25 mV | 5.01 mV | 0.301 mV |
+| slow | none | 8.28 mV | 32.5 mV | 0.877 mV |
+| slow | madstep_decap | 1.17 mV | 4.69 mV | 0.200 mV |
+| fast | none | 14.8 mV | 58.2 mV | 1.41 mV |
+| fast | madstep_decap | 1.49 mV | 5.94 mV | 0.378 mV |
+
+The run at tt without the decap stopped at 289 ns with a timestep too small under the bench's `trtol=1`, so its figures come from the same deck with the default `trtol`. Even without decoupling no idle channel fired, and the edge and ToT rows held.
+
+`madstep_decap` is five thin-oxide nfets in inversion (w=500, l=4, nf=100, gate on vdd), 10,000 um2 of gate. The bench `decap` gives 79.3, 79.1 and 79.4 pF at tt, slow and fast, and the same at 300 MHz. The kit's model is quasi-static and shows no channel resistance, so we chose L in runs at tt with the kit's NQS charge model switched on for the decap alone, at about 9,800 um2 each. A long channel damps the package ring, but every output edge passes through the same resistance, and the bounce grows.
+
+| L | Channel resistance at 300 MHz | Bounce, all four | Idle vth movement |
+|---|---|---|---|
+| quasi-static model | none | 5.17 mV | 0.268 mV |
+| 4 um | 0.48 Ohm | 5.15 mV | 0.281 mV |
+| 10 um | 3.0 Ohm | 7.02 mV | 0.368 mV |
+| 20 um | 12 Ohm | 14.3 mV | 0.521 mV |
+
+At L 4 the quasi-static model that signoff uses stands for the device within a few percent.
+
+The crosstalk rows, from `signoff sim signoff/madstep_array.toml crosstalk` at each corner (2026-12-24, channel blocks extracted, decoders and decap from their netlists):
+
+| Corner | Code | Threshold | Idle pulses | Idle vth movement | Edge change | ToT change | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 22 | 25.09 mV | 0 | 0.301 mV | 0.0007 ns | 0.0004 ns | 4.3 min with extraction |
+| slow | 21 | 24.69 mV | 0 | 0.200 mV | 0.0019 ns | 0.0009 ns | 4.0 min |
+| fast | 22 | 24.53 mV | 0 | 0.378 mV | 0.0002 ns | 0.0013 ns | 4.2 min |
+
+The limits are 0 pulses, 0.5 mV, 0.2 ns and 1 ns. A channel's own preamp kicks its own vth by 1.2 to 2.5 mV on a 100 fC hit (slow to fast), which is not crosstalk, so the vth row holds only the channels that are not hit. The idle movement is a spike 50 to 200 ps wide. At tt and fast it comes at channel 0's rising output edge, when vss_pin jumps against the outside ground, and at slow at the input's first step. The lone hit gives a leading edge of 2.64, 3.11 and 2.37 ns and a ToT of 49.7, 49.6 and 50.0 ns at tt, slow and fast.
+
 ## Layout of the repository
 
 | Folder | Contents |
