@@ -166,15 +166,15 @@ The run at tt without the decap stopped at 289 ns with a timestep too small unde
 
 At L 4 the quasi-static model that signoff uses stands for the device within a few percent.
 
-The crosstalk rows, from `signoff sim signoff/madstep_array.toml crosstalk` at each corner (2026-12-24, channel blocks extracted, decoders and decap from their netlists):
+The crosstalk rows, from `signoff sim signoff/madstep_array.toml crosstalk` at each corner (2026-12-24, channel blocks extracted, decoders, bias distribution and decap from their netlists):
 
-| Corner | Code | Threshold | Idle pulses | Idle vth movement | Edge change | ToT change | Run time |
+| Corner | Code | Threshold | Idle pulses | Idle vth movement | Edge change | ToT change | ngspice time |
 |---|---|---|---|---|---|---|---|
-| tt | 22 | 25.09 mV | 0 | 0.301 mV | 0.0007 ns | 0.0004 ns | 4.3 min with extraction |
-| slow | 21 | 24.69 mV | 0 | 0.200 mV | 0.0019 ns | 0.0009 ns | 4.0 min |
-| fast | 22 | 24.53 mV | 0 | 0.378 mV | 0.0002 ns | 0.0013 ns | 4.2 min |
+| tt | 22 | 25.09 mV | 0 | 0.301 mV | 0.0007 ns | 0.0004 ns | 4.3 min |
+| slow | 21 | 24.69 mV | 0 | 0.200 mV | 0.0019 ns | 0.0009 ns | 4.3 min |
+| fast | 22 | 24.53 mV | 0 | 0.378 mV | 0.0002 ns | 0.0013 ns | 3.9 min |
 
-The limits are 0 pulses, 0.5 mV, 0.2 ns and 1 ns. A channel's own preamp kicks its own vth by 1.2 to 2.5 mV on a 100 fC hit (slow to fast), which is not crosstalk, so the vth row holds only the channels that are not hit. The idle movement is a spike 50 to 200 ps wide. At tt and fast it comes at channel 0's rising output edge, when vss_pin jumps against the outside ground, and at slow at the input's first step. The lone hit gives a leading edge of 2.64, 3.11 and 2.37 ns and a ToT of 49.7, 49.6 and 50.0 ns at tt, slow and fast.
+The limits are 0 pulses, 0.5 mV, 0.2 ns and 1 ns. The three corners took 12.5 CPU minutes with the extraction. A channel's own preamp kicks its own vth by 1.2 to 2.5 mV on a 100 fC hit (slow to fast), which is not crosstalk, so the vth row holds only the channels that are not hit. The idle movement is a spike 50 to 200 ps wide. At tt and fast it comes at channel 0's rising output edge, when vss_pin jumps against the outside ground, and at slow at the input's first step. The lone hit gives a leading edge of 2.64, 3.11 and 2.37 ns and a ToT of 49.7, 49.6 and 50.0 ns at tt, slow and fast.
 
 ## Layout of the repository
 
