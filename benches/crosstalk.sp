@@ -116,6 +116,11 @@ repeat 8
 end
 op
 echo "crosstalk_choice $best $&v(xarray.xch0.vth) $&v(xarray.xch1.vth) $&v(xarray.xch2.vth) $&v(xarray.xch3.vth)"
+
+* IDLE POWER
+* vdd, with ibias drawn from it, and both references, at the chosen code
+let power = -(v(vdd) * i(vdd) + v(vrefh_src) * i(vrefh) + v(vrefl_src) * i(vrefl)) * 1e3
+echo "power_mw = $&power"
 destroy all
 
 save v(vdd_pin) v(vss_pin) v(tot0) v(tot1) v(tot2) v(tot3) v(xarray.xch0.vth) v(xarray.xch1.vth) v(xarray.xch2.vth) v(xarray.xch3.vth)
