@@ -6,7 +6,8 @@ files and by hand calculation. A second reading of the plan later added case 9, 
 reading of the landed first cut added cases 10 and 11, and building the control logic
 added case 12.
 A review of the drawn strings, the model and the logic added cases 13 to 15, and a review of
-the strings for integration added cases 16 to 18.
+the strings for integration added cases 16 to 18. A review of the four-channel array plan
+added cases 19 to 23, and building the array added case 24.
 Each fault below was found with a concrete failing case. The last column names the
 bench or row that now covers it, or the pending key where that part comes later.
 
@@ -199,3 +200,74 @@ bench or row that now covers it, or the pending key where that part comes later.
        device and along its drain line, no longer a crossing, and only the switches that
        change state put charge on vth.
      - Rows ``pulse_step`` and ``settle`` with every analog block extracted.
+   * - 19
+     - A trim predicted from the nominal LSB misses. Within a main segment every step is
+       1 LSB plus or minus (b-a)/8 of the follower offsets. With a = -0.5 mV, b = +1.1 mV
+       and a preamp offset of +1.8 mV, code 22 trips at 27.49 mV, and the predicted trim
+       of -3 gives 23.94 mV (1.06 mV off) where -2 gives 0.13 mV. About 1.8 % of channels
+       miss 1 mV this way.
+     - Serious
+     - The search measures again at the predicted code and steps one code at a time toward
+       the target until the error changes sign, keeping the nearer code (at most 0.78 mV
+       off). In sample 1 of the landed run a predicted trim of -3 left channel 0 at
+       +1.00 mV, and two more steps brought it to +0.31 mV.
+     - Project row ``equalise`` (at most 1.0 mV over 10 fixed-seed samples of four
+       channels, ``signoff/madstep_array.toml``).
+   * - 20
+     - A threshold scan of the model with a 20 fC test charge puts the 50 % point near code
+       159, where the odd follower's share of vth is 0.125 against 0.75 at code 22, so trims
+       found there leave 0.83 mV of residual sigma at 25 mV.
+     - Serious
+     - A test charge of about 3.1 fC, so the scan runs at the working threshold, and the
+       datasheet states that a trim holds at the global code where it was found. The
+       transistor bench ``equalise`` finds its trims at global code 22.
+     - The model's threshold scan comes with the array's control logic and is not built
+       yet (pending key ``array_threshold_scan``). The transistor side is row
+       ``equalise``.
+   * - 21
+     - With all four channels hit, each channel's own preamp kicks its own vth (by up to
+       1.7 mV in the plan, 1.2 to 2.5 mV in the landed bench), against a 0.5 mV crosstalk
+       limit.
+     - Serious
+     - The vth limit applies to channels that are not hit. When all four are hit, each
+       channel's leading edge and ToT are held within 0.2 ns and 1 ns of its own lone
+       hit.
+     - Project rows ``crosstalk_idle_pulses``, ``crosstalk_idle_vth``, ``crosstalk_edge``
+       and ``crosstalk_tot``, every corner.
+   * - 22
+     - Four output edges at once through 0.5 Ohm and 2 nH on each rail, with only the
+       wells on chip, bounce each rail by about 43 mV. The landed bench without
+       decoupling gave 42.3 mV at tt and 58.2 mV at fast, ringing at 966 MHz, and moved
+       the idle channels' vth by 1.09 and 1.41 mV.
+     - Serious
+     - ``madstep_decap``, 79 pF of thin-oxide nfets at L 4 between vdd and vss, which
+       leaves 5.01 mV of bounce and 0.301 mV of idle vth movement at tt (5.94 mV and
+       0.378 mV at fast).
+     - The ``crosstalk`` bench with its package model, every corner, and the ``decap``
+       bench.
+   * - 23
+     - CI would pass its 30-minute aim. A scan of 30 codes with 100 injections 1 us apart
+       takes about 20 minutes of one core, and the crosstalk bench about 10 minutes a
+       corner. Building the array added that a DC sweep of the extracted array takes 45 to
+       60 Newton iterations a point near a trip point, so an equalise sample on sweeps
+       took 7 to 13 minutes.
+     - Serious
+     - One 1.5 us crosstalk window a corner, a bisection on operating points with KLU for
+       the trip points (about 2 minutes a sample), and a CPU budget per bench. The model
+       scan of 16 codes 0.4 us apart comes with the control logic.
+     - The CI time of the landing, printed by ``.ci/run``.
+   * - 24
+     - The bias distribution's plain mirrors gave copy errors of -2.1 % at slow and
+       +1.1 % at fast, against 2 % at every corner, since each copy's drain sits at a
+       channel's diode voltage while the distribution's own diodes move with the supply.
+     - Moderate
+     - Cascoded, self-biased mirrors with lvt PMOS. The ibias pin of the array then sits
+       near 1.0 V, which the datasheet gives.
+     - Row ``copy_error`` of ``signoff/madstep_biasdist.toml``, every corner.
+
+Moderate points of the array review carried into the design: the array's 4.0 mW
+includes the bias distribution (row ``array_power``), and the equalise bench runs its
+whole search inside one signoff run, since plain ngspice draws new mismatch values on
+every reset. The frame format, the 2 us wait after a write and the comparison of the
+model's spreads with the transistors' as distributions belong to the control logic and
+its system bench, which are not built yet.

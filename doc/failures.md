@@ -184,3 +184,27 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the pulse_step miss at the sf crossing (0.493 mV, limit 0.5 mV) comes from the drawn preamp, which couples its tail to vth by 10 fF, mostly along the gate fingers of the threshold-side devices. A pulse then kicks vth by 0.90 mV at code 231, where vth sits about 22 kOhm from a follower, and by 0.30 mV at code 232, where it sits on the follower. A hold capacitor of four units (4 pF) in place of two gave 0.828 mV at sf and 0.810 mV of supply ripple at ff_1v62_85c in scratch runs, but the whole runs then gave settling in 2.094 us at slow (`signoff run signoff/madstep.toml` on a clean clone) and 2.019 us at ff_rc_high (`make crossings`), over the 2 us limit.
 - **Cause:** the settling time of vth grows with the hold capacitor at the high-resistance corners, which the scratch run at ss_rc_low did not show.
 - **Fix:** none. The two-unit hold capacitor stays, and both crossing misses stay in `signoff/pending`. A three-unit capacitor (0.713 mV at sf and 0.893 mV at ff_1v62_85c in scratch runs) was not run whole.
+
+## Bias distribution with plain mirrors
+
+- **Failed:** the first cuts of `madstep_biasdist`, an NMOS input mirror turned round by a PMOS mirror with long devices and no cascodes, gave copy errors of about -2.1 % at slow and +1.1 % at fast, or -1.8 % and +1.9 % with other lengths (`signoff sim signoff/madstep_biasdist.toml biasdist_copy`), against 2 % at every corner.
+- **Cause:** each copy's drain sits at a channel's diode voltage, which stays near 0.7 V, while the diodes of the distribution move with the supply, so the drain-voltage difference changes sign between the corners.
+- **Fix:** both mirrors are cascoded and self-biased through a 21 kOhm resistor, with lvt PMOS for headroom at slow. The row gives +0.028, -0.044 and +0.187 % at tt, slow and fast.
+
+## Equalise search on DC sweeps
+
+- **Failed:** the first `equalise` bench found the trip points with DC sweeps of the common input (1,200 points at 0.05 mV). One mismatch sample took 13 minutes on the schematic netlists, and 7 minutes on the extracted array with a bisection on Sparse.
+- **Cause:** near a trip point every sweep point takes 45 to 60 Newton iterations, since the comparator chain is in its high-gain region, and on the extracted array (20,000 equations) Sparse reorders the matrix at every operating point, which took half of each point's time.
+- **Fix:** a bisection on operating points that halves the brackets of all four channels at once (11 halvings over 45 mV at the global code, 8 over 3 mV after), the KLU solver for the array configuration, and gmin stepping from the start (`option noopiter`), since plain Newton fails there first. A sample now takes about 2 minutes, with the same trims and trip points within 12 uV.
+
+## Crosstalk bench past the time-out
+
+- **Failed:** the first `crosstalk` bench, with 0.05 ns maximum steps and the default solver, reached signoff's 30-minute limit at tt.
+- **Cause:** four extracted channels over 1.5 us at 0.05 ns steps.
+- **Fix:** KLU, `tran 0.5n 1.5u 0 2n` and `trtol=1`. Against the 0.05 ns run the edges agree within 3 ps and the idle vth peak within about 3 %. A corner now takes about 4 minutes.
+
+## Decoupling with a long channel
+
+- **Failed:** the first-cut decoupling (14 nfets at L 10) gave 7.02 mV of bounce with all four channels hit and 0.368 mV of idle vth movement at tt, against 5.15 mV and 0.281 mV at L 4, in scratch runs of the crosstalk bench with the kit's NQS charge model switched on for the decap.
+- **Cause:** the channel resistance damps the package ring, but every output edge draws its charge through it (3.0 Ohm at L 10, 12 Ohm at L 20, where the idle movement reached 0.521 mV).
+- **Fix:** five nfets of w=500, l=4, nf=100 (0.48 Ohm, 79 pF).
