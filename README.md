@@ -138,7 +138,64 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 `rtl/madstep_ctrl.sv` holds the code and `en` and decodes the code as the channel's decoders do. It resets to code 255 with `en` low. `tests/logic/` holds its Icarus testbench, which loads all 256 codes with both `en` values against a table written apart from the RTL, and its reset test. `flow/` takes it through the stock OpenROAD flow on sky130hd (`make flow`) and times it at the ss and ff corners with a 5 % derate. The logic rows above come from `signoff sim signoff/madstep.toml logic` and `signoff sim signoff/madstep.toml flow` (2026-12-23).
 
-### Supply decoupling and crosstalk of the array
+## Four-channel array
+
+`madstep_array` holds four unchanged `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. One ibias input is copied to the four channels' ibias pins by `madstep_biasdist`, and `madstep_decap` (79 pF) decouples vdd from vss on the die. Each channel has its own input, code pins, enable and `tot`. The serial logic that will hold a global code and a signed trim per channel is not built yet, so the benches drive the code pins directly (`signoff/pending`).
+
+```
+ ibias -> biasdist -> ibias0..3 -> channel 0..3 (vrefl, vrefh, vdd, vss shared)
+ in0..3, code0_0..code3_7, en0..3 -> channel 0..3 -> tot0..3
+ vdd -- decap 79 pF -- vss
+```
+
+### Ports of madstep_array
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | shared by the four channels, the bias distribution and the decoupling |
+| ibias | input | 10 uA into the pin, which sits at 0.94 to 1.03 V over the corners | reference current, copied 1:1 to each channel |
+| vrefl | input | 0.35 V | string bottom, the shaper baseline |
+| vrefh | input | 0.606 V | string top. The four main strings draw 16 uA from it |
+| in0 to in3 | input | vrefl + 8 mV/fC pulse | shaper outputs, each through its own 1 kOhm |
+| codeC_0 to codeC_7 | input | CMOS, static | threshold code of channel C, bit 0 first |
+| en0 to en3 | input | CMOS | low holds the channel's tot low |
+| tot0 to tot3 | output | CMOS | high while the channel's input is above its threshold and its enable is high |
+
+### Results of the array
+
+The figures come from `signoff run signoff/madstep_array.toml` of 2026-12-24 (SIGNOFF PASS), with the channel blocks and the bias distribution extracted from their drawn layouts, and the decoders and the decoupling simulated from their netlists, except the copy error, which comes from `signoff run signoff/madstep_biasdist.toml` of 2026-12-24 (SIGNOFF PASS, extracted cell). All are project rows.
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| Worst trip point from 25 mV after equalisation, 10 samples of four channels | 1.0 mV | 0.540 mV | tt sample 4 |
+| Pulses of an idle channel while channel 0 takes 100 fC | 0 | 0 | every corner |
+| vth movement of an idle channel while channel 0 takes 100 fC | 0.5 mV | 0.378 mV | fast |
+| Leading-edge change with all four hit, against the lone hit | 0.2 ns | 0.0019 ns | slow |
+| ToT change with all four hit, against the lone hit | 1 ns | 0.0013 ns | fast |
+| Power at tt, 27 C, bias distribution included | 4.0 mW | POWER_MW mW | tt |
+| Bias distribution copy error, each output | -2 to 2 % | +0.187 % | fast |
+| Bias distribution's own power | 40 uW | 19.8 uW | fast |
+
+### Equalisation
+
+The bench `equalise` runs at tt over 10 fixed-seed mismatch samples, each a signoff run that keeps its mismatch while the codes change. Every channel starts at global code 22, the code nearest 25 mV at tt. The bench finds each channel's input trip point by bisection on operating points, predicts the trim that brings it nearest 25 mV above vrefl from the nominal 1 mV LSB, and sets that channel's code pins to the global code plus the trim. It then measures again and steps the trim one code at a time toward the target until the error changes sign, keeping the nearer code. The search resolves a trip point to about 20 uV.
+
+| Sample | Spread before | Spread after | Worst before | Worst after | Trims |
+|---|---|---|---|---|---|
+| 1 | 3.406 mV | 0.654 mV | 3.060 mV | 0.340 mV | -4, -1, 0, -1 |
+| 2 | 1.165 mV | 0.771 mV | 0.665 mV | 0.388 mV | 0, -1, +1, -1 |
+| 3 | 3.340 mV | 0.593 mV | 3.214 mV | 0.461 mV | 0, -2, -3, 0 |
+| 4 | 4.658 mV | 0.999 mV | 3.060 mV | 0.540 mV | -4, +1, -1, -2 |
+| 5 | 5.889 mV | 0.449 mV | 4.927 mV | 0.287 mV | +1, -6, -3, -1 |
+| 6 | 2.725 mV | 0.523 mV | 1.785 mV | 0.414 mV | -1, +1, -2, -2 |
+| 7 | 5.779 mV | 0.590 mV | 3.763 mV | 0.335 mV | 0, -3, +2, -4 |
+| 8 | 3.845 mV | 0.366 mV | 2.950 mV | 0.378 mV | 0, -1, +1, -3 |
+| 9 | 2.615 mV | 0.714 mV | 1.368 mV | 0.387 mV | 0, -2, -1, +1 |
+| 10 | 6.196 mV | 0.426 mV | 5.103 mV | 0.286 mV | -6, -2, -3, +1 |
+
+Spread is the largest less the smallest of the four trip points, and worst the largest distance from 25 mV. Over the 40 channels the trip point at code 22 lies +1.14 mV above 25 mV on average with a sigma of 1.75 mV, and after equalisation -0.01 mV with a sigma of 0.27 mV. The trims run from -6 to +2. In sample 1 the predicted trim of -3 left channel 0 at +1.00 mV, since its steps within the main segment were 0.69 mV, and two more steps brought it to +0.31 mV. A trim holds at the global code where it was found, because each follower's share of vth changes with the code.
+
+### Supply decoupling and crosstalk
 
 The array's vdd and vss each reach the die through 0.5 Ohm and 2 nH of package. The bench `crosstalk` (`signoff/madstep_array.toml`) feeds them from its ideal sources through that model, with the references, codes, enables and shaper sources on the outside ground. Every channel runs at the code nearest 25 mV. Channel 0 alone takes 100 fC at 0.2 us, and all four take 100 fC at 0.9 us. The corners carry no mismatch and the four channels are identical, so channel 0's lone hit stands for the lone hit of each channel.
 

@@ -112,6 +112,52 @@ The threshold of code N is vrefl + zero + N x LSB. The tap followers' DC loop ga
 
 A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The comparator adds its own systematic offset of 0.72 to 1.64 mV over the corners (the model bench of run A, extracted comparator alone at vrefl).
 
+## Four-channel array
+
+`madstep_array` places four `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. `madstep_biasdist` copies one 10 uA reference to the four ibias pins through cascoded, self-biased mirrors (lvt PMOS for headroom at 1.62 V), and `madstep_decap`, five thin-oxide nfets of 2000 um2 at L = 4 um with the gate on vdd, puts 79 pF between vdd and vss on the die. The channels' output edges then bounce the rails by about 5 mV behind a package of 0.5 Ohm and 2 nH per rail, where the die alone would ring by 42 mV.
+
+### Ports of madstep_array
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | shared by the four channels, the bias distribution and the decoupling |
+| ibias | input | 10 uA into the pin, which sits at 0.94 to 1.03 V | reference current, copied 1:1 to each channel |
+| vrefl | input | 0.35 V | string bottom, the shaper baseline |
+| vrefh | input | 0.606 V | string top; the four main strings draw 16 uA from it |
+| in0 to in3 | input | vrefl + 8 mV/fC pulse | shaper outputs, each through its own 1 kOhm |
+| codeC_0 to codeC_7 | input | CMOS, static | threshold code of channel C, bit 0 first |
+| en0 to en3 | input | CMOS | low holds the channel's tot low |
+| tot0 to tot3 | output | CMOS | high while the channel's input is above its threshold and its enable is high |
+
+The ibias pin of the array sits at IBIAS_RANGE over the corners (run G), against one diode drop of about 0.7 V at a single channel's ibias pin, so the reference source needs that much room above vss.
+
+### Threshold equalisation
+
+A channel's threshold is its code's DAC level plus its own offset, which has a sigma of 1.75 mV at code 22 over 40 channels. Each channel's code is therefore set to a common global code plus a trim of its own, found by measuring the channel's trip point. A trim predicted from the nominal 1 mV LSB can land one code off, because within a main segment every step is 1 LSB plus or minus an eighth of the follower offset difference, so the trip point must be measured again at the trimmed code and the trim stepped one code toward the target until the error changes sign. The nearer code then lies within half a step of the target.
+
+A trim holds at the global code where it was found. The share of each follower in vth changes with the code in a triangle of 16 codes, so a trim found at one threshold leaves a residual offset at another. The threshold scan must run at the working threshold, near 25 mV (code 22 at tt), where a test charge of about 3.1 fC puts the 50 % point.
+
+### Characteristics of the array
+
+Runs:
+
+- F: `signoff run signoff/madstep_array.toml`, 2026-12-24, channel blocks and bias distribution extracted, decoders and decoupling from their netlists.
+- G: `signoff run signoff/madstep_biasdist.toml`, 2026-12-24, extracted cell.
+
+| Parameter | Conditions | Limit | Value | Worst at | Source | Run |
+|---|---|---|---|---|---|---|
+| Trip point from 25 mV after equalisation | tt, 10 samples of four channels, global code 22 | 1.0 mV | 0.540 mV | tt sample 4 | extracted blocks | F |
+| Spread of the four trip points, before equalisation | same | | 1.17 to 6.20 mV | tt sample 10 | extracted blocks | F |
+| Spread of the four trip points, after equalisation | same | | 0.37 to 1.00 mV | tt sample 4 | extracted blocks | F |
+| Pulses of an idle channel | 100 fC on channel 0, package of 0.5 Ohm and 2 nH per rail | 0 | 0 | every corner | extracted blocks | F |
+| vth movement of an idle channel | same | 0.5 mV | 0.378 mV | fast | extracted blocks | F |
+| Leading-edge change, all four hit | 100 fC on each, against the lone hit | 0.2 ns | 0.0019 ns | slow | extracted blocks | F |
+| ToT change, all four hit | same | 1 ns | 0.0013 ns | fast | extracted blocks | F |
+| Rail bounce, all four hit | vdd less vss at the die, peak to peak | | 5.94 mV | fast | extracted blocks | F |
+| Power | tt, 27 C, idle, bias distribution included | 4.0 mW | POWER_MW mW | tt | extracted blocks | F |
+| Bias copy error | each of the four outputs into a channel's ibias diode | -2 to 2 % | +0.187 % | fast | extracted layout | G |
+| Bias distribution power | its own branch, from vdd | 40 uW | 19.8 uW | fast | extracted layout | G |
+
 ## Curves
 
 DNL against code, from the model at each corner, with the transistor scan where a run exists:
