@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 STIMULUS := build/stimulus
 # cells drawn by layout/draw_dac.py and layout/draw_blocks.py, each with a LEF written by Magic
 DRAWN := madstep_mainstring madstep_substring madstep_ota5t madstep_preamp madstep_output madstep_bias \
-	madstep_biasdist
+	madstep_biasdist madstep_decap
 
 TOT_CHARGES := 2,5,10,20,30,40,50,100,100
 TOT_STARTS := 0.5e-6,1.5e-6,2.5e-6,3.5e-6,4.5e-6,5.5e-6,6.5e-6,7.5e-6,8.5e-6

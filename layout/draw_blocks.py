@@ -10,7 +10,7 @@ import gdstk
 
 from draw_dac import Sheet, write  # noqa: F401  (the helpers that every block shares)
 from draw_dac import MET1, MET2, MET3, MET4, MET5, NWELL, PSDM, NSDM  # noqa: F401
-from draw_dac import TAP, LI, LICON
+from draw_dac import TAP, LI, LICON, MCON
 
 UNITS = []  # unit devices that the blocks below read, written by layout/units.tcl
 
@@ -907,7 +907,89 @@ def bias_distribution(units):
     return sheet.cell
 
 
-BLOCKS = [follower_ota, preamp, output_stage, bias, bias_distribution]  # the draw functions above
+# DECOUPLING
+UNITS += ["decap"]
+DECAP_PITCH = 4.29  # units abut, each end strip shared with the next unit
+DECAP_COLUMNS = 25
+DECAP_PAIRS = 10
+DECAP_CONTACT = 2.62  # gate contact line above a unit's origin; the row above mirrors about it
+DECAP_PAIR_PITCH = 11.76
+DECAP_LOW = -2.655  # diffusion edges from a unit's origin
+DECAP_HIGH = 2.345
+DECAP_EDGE = 2.29
+DECAP_TAP = 0.605  # tap line centre from the diffusion edge that it faces
+DECAP_RING = 0.7  # ring side centre from the end diffusions
+DECAP_VDD_EVERY = 4  # a vdd riser over every fourth gate, a vss riser over every fourth strip
+
+
+def decap_tap_line(sheet, x0, x1, y):
+    """A p-tap line on metal 1 whose ends join the ring sides at x0 and x1. Its contacts stop
+    short of the ring's own."""
+    sheet.box(TAP, x0, y - 0.205, x1, y + 0.205)
+    sheet.box(LI, x0, y - 0.165, x1, y + 0.165)
+    sheet.box(MET1, x0, y - 0.145, x1, y + 0.145)
+    sheet.box(PSDM, x0, y - 0.33, x1, y + 0.33)
+    count = int((x1 - x0 - 1.2) / 0.51) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.255
+    for index in range(count):
+        sheet.square(LICON, start + index * 0.51, y, 0.085)
+        sheet.square(MCON, start + index * 0.51, y, 0.085)
+
+
+def decoupling(units):
+    sheet = Sheet("madstep_decap", units)
+    pitch = DECAP_PITCH
+    xs = [DECAP_RING + DECAP_EDGE + index * pitch for index in range(DECAP_COLUMNS)]
+    strips = [xs[0] - pitch / 2 + index * pitch for index in range(DECAP_COLUMNS + 1)]
+    ring_right = xs[-1] + DECAP_EDGE + DECAP_RING
+    rows = [DECAP_TAP - DECAP_LOW + index * DECAP_PAIR_PITCH for index in range(DECAP_PAIRS)]
+    taps = [0.0] + [y + 2 * DECAP_CONTACT - DECAP_LOW + DECAP_TAP for y in rows]
+    ring_top = taps[-1]
+    left, right = -0.33, ring_right + 0.33
+
+    # UNITS
+    # Every unit is the same finger on one regular pitch, so the array is a plain repeat that
+    # needs no matching and no dummies. Rows come in pairs mirrored about their shared gate
+    # contact, and a p-tap line runs between pairs, so every diffusion edge that is not a gate
+    # contact faces a tap 0.4 um away and the source and drain strips drop straight onto it.
+    for y in rows:
+        bottom, top = y + DECAP_LOW, y + 2 * DECAP_CONTACT - DECAP_LOW
+        for x in xs:
+            sheet.place("decap", x, y)
+            place_mirrored(sheet, "decap", x, y + 2 * DECAP_CONTACT)
+        sheet.box(NSDM, xs[0] - 2.415, bottom - 0.125, xs[-1] + 2.415, top + 0.125)  # bridges the gap over the gate contacts
+        sheet.hline(MET1, y + DECAP_CONTACT, xs[0] - 1.98, xs[-1] + 1.98, 0.23)  # gate bar on vdd
+        for x in strips:
+            sheet.box(MET1, x - 0.115, bottom - DECAP_TAP, x + 0.115, bottom + 0.2)
+            sheet.box(MET1, x - 0.115, top - 0.2, x + 0.115, top + DECAP_TAP)
+
+    # TAPS
+    # The ring's bottom and top sides close the first and last pair; the lines between pairs
+    # join its sides.
+    sheet.ring(0, 0, ring_right, ring_top, PSDM)
+    for y in taps[1:-1]:
+        decap_tap_line(sheet, 0, ring_right, y)
+
+    # RISERS
+    # vdd rises on metal 3 from every gate bar to the top rail and vss on metal 2 from every tap
+    # line to the ring, so no current runs far along a 0.23 um bar or strip.
+    vdd_y = ring_top + 1.0
+    for x in xs[::DECAP_VDD_EVERY]:
+        for y in rows:
+            ota_stack(sheet, x, y + DECAP_CONTACT, 1, 3)
+        ota_stack(sheet, x, vdd_y, 1, 3)
+        sheet.vline(MET3, x, rows[0] + DECAP_CONTACT - 0.5, vdd_y + 0.5, 1.0)
+    for x in strips[DECAP_VDD_EVERY // 2::DECAP_VDD_EVERY]:
+        for y in taps:
+            sheet.via("via1", x, y)
+        sheet.vline(MET2, x, -0.2, ring_top + 0.2, 0.4)
+
+    # PORTS
+    sheet.rails(left, right, 0, vdd_y)
+    return sheet.cell
+
+
+BLOCKS = [follower_ota, preamp, output_stage, bias, bias_distribution, decoupling]  # the draw functions above
 
 
 def main():

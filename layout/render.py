@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 CELLS = [
     "madstep_mainstring", "madstep_substring", "madstep_ota5t", "madstep_preamp", "madstep_output", "madstep_bias",
-    "madstep_biasdist",
+    "madstep_biasdist", "madstep_decap",
 ]
 # implants, markers and cuts clutter the picture at this scale
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}

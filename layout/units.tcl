@@ -55,4 +55,9 @@ unit madstep_unit_biasdist_p sky130_fd_pr__pfet_01v8_lvt {w 20 l 12 guard 0 topc
 unit madstep_unit_biasdist_pc sky130_fd_pr__pfet_01v8_lvt {w 20 l 2 guard 0 topc 0 botc 1}
 unit madstep_unit_biasdist_res sky130_fd_pr__res_high_po_0p35 {l 20 guard 0}
 
+# DECOUPLING
+# One finger with its gate contact on top only. The script mirrors every other row about that
+# contact, so two rows share one gate bar, and abuts the units so neighbours share a diffusion strip.
+unit madstep_unit_decap sky130_fd_pr__nfet_01v8 {w 5 l 4 guard 0 topc 1 botc 0}
+
 quit -noprompt
