@@ -913,13 +913,12 @@ DECAP_PITCH = 4.29  # units abut, each end strip shared with the next unit
 DECAP_COLUMNS = 25
 DECAP_PAIRS = 10
 DECAP_CONTACT = 2.62  # gate contact line above a unit's origin; the row above mirrors about it
-DECAP_PAIR_PITCH = 11.76
-DECAP_LOW = -2.655  # diffusion edges from a unit's origin
-DECAP_HIGH = 2.345
-DECAP_EDGE = 2.29
+DECAP_LOW = -2.655  # diffusion bottom from a unit's origin
+DECAP_EDGE = 2.29  # half width of a unit's diffusion
 DECAP_TAP = 0.605  # tap line centre from the diffusion edge that it faces
 DECAP_RING = 0.7  # ring side centre from the end diffusions
-DECAP_VDD_EVERY = 4  # a vdd riser over every fourth gate, a vss riser over every fourth strip
+DECAP_PAIR_PITCH = 2 * (DECAP_CONTACT - DECAP_LOW + DECAP_TAP)
+DECAP_RISER_EVERY = 4  # a vdd riser over every fourth gate, a vss riser over every fourth strip
 
 
 def decap_tap_line(sheet, x0, x1, y):
@@ -974,12 +973,12 @@ def decoupling(units):
     # vdd rises on metal 3 from every gate bar to the top rail and vss on metal 2 from every tap
     # line to the ring, so no current runs far along a 0.23 um bar or strip.
     vdd_y = ring_top + 1.0
-    for x in xs[::DECAP_VDD_EVERY]:
+    for x in xs[::DECAP_RISER_EVERY]:
         for y in rows:
             ota_stack(sheet, x, y + DECAP_CONTACT, 1, 3)
         ota_stack(sheet, x, vdd_y, 1, 3)
         sheet.vline(MET3, x, rows[0] + DECAP_CONTACT - 0.5, vdd_y + 0.5, 1.0)
-    for x in strips[DECAP_VDD_EVERY // 2::DECAP_VDD_EVERY]:
+    for x in strips[DECAP_RISER_EVERY // 2::DECAP_RISER_EVERY]:
         for y in taps:
             sheet.via("via1", x, y)
         sheet.vline(MET2, x, -0.2, ring_top + 0.2, 0.4)
