@@ -14,7 +14,7 @@ CROSSTALK_ALL := 0.9e-6
 CROSSTALK_END := 1.5e-6
 CROSSTALK_INPUTS := $(foreach channel,0 1 2 3,$(STIMULUS)/crosstalk$(channel).inc)
 
-.PHONY: all netlists stimulus layout model flow pictures test signoff crossings tables clean \
+.PHONY: all netlists stimulus layout model flow pictures test signoff signoff-array crossings tables clean \
 	model-runs model-samples model-records model-plots
 
 all: netlists stimulus layout model
@@ -71,6 +71,9 @@ test:
 
 signoff: all
 	signoff run signoff/madstep.toml
+
+signoff-array: all
+	signoff run signoff/madstep_array.toml
 
 # Corner crossings, kept out of CI
 crossings: all

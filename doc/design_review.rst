@@ -241,10 +241,11 @@ bench or row that now covers it, or the pending key where that part comes later.
        the idle channels' vth by 1.09 and 1.41 mV.
      - Serious
      - ``madstep_decap``, 79 pF of thin-oxide nfets at L 4 between vdd and vss, which
-       leaves 5.01 mV of bounce and 0.301 mV of idle vth movement at tt (5.94 mV and
-       0.378 mV at fast).
+       leaves 4.83 mV of bounce and 0.306 mV of idle vth movement at tt (5.71 mV and
+       0.396 mV at fast) in the landed array run.
      - The ``crosstalk`` bench with its package model, every corner, and the ``decap``
-       bench.
+       row of ``signoff/madstep_decap.toml``. The ripple row at the package resonance
+       (near 280 MHz) is pending (``supply_ripple_resonance``).
    * - 23
      - CI would pass its 30-minute aim. A scan of 30 codes with 100 injections 1 us apart
        takes about 20 minutes of one core, and the crosstalk bench about 10 minutes a

@@ -91,7 +91,7 @@ Both come from the tap followers' DC loop gain of about 60, as `doc/failures.md`
 
 ### Drawn cells
 
-Every analog leaf block of the channel is drawn from the kit's unit devices (Magic's device generators, `layout/units.tcl`). `layout/draw_dac.py` draws the main string and the sub-string, and `layout/draw_blocks.py` the follower OTA, the preamp, the output stage and the bias block with the same sheet, cut stacks and helpers. Only the decoders, which are built of the kit's standard cells, and the hd inverter that stands in for the TDC input are simulated from their SPICE netlists. Each drawn cell has a configuration of its own with DRC in KLayout and Magic, LVS, capacitance extraction, a LEF check and one row of the cell alone, simulated on its extraction. The figures come from `signoff run signoff/madstep_CELL.toml` of 2026-12-23, each SIGNOFF PASS, on the extracted cells.
+Every analog leaf block of the channel and of the array is drawn from the kit's unit devices (Magic's device generators, `layout/units.tcl`). `layout/draw_dac.py` draws the main string and the sub-string, and `layout/draw_blocks.py` the follower OTA, the preamp, the output stage, the bias block, the array's bias distribution and its decoupling with the same sheet, cut stacks and helpers. Only the decoders, which are built of the kit's standard cells, and the hd inverter that stands in for the TDC input are simulated from their SPICE netlists. Each drawn cell has a configuration of its own with DRC in KLayout and Magic, LVS, capacitance extraction, a LEF check and one row of the cell alone, simulated on its extraction. The figures come from `signoff run signoff/madstep_CELL.toml` of 2026-12-23 (2026-12-24 for the bias distribution and the decoupling), each SIGNOFF PASS, on the extracted cells.
 
 | Cell | Size | Wiring | Row | Limit | Result |
 |---|---|---|---|---|---|
@@ -101,10 +101,13 @@ Every analog leaf block of the channel is drawn from the kit's unit devices (Mag
 | madstep_preamp | 62.7 x 72.2 um (4524 um2) | 504 fF | systematic trip offset | -3 to 3 mV | 1.962 mV (slow) |
 | madstep_output | 13.3 x 12.9 um (171 um2) | 27 fF | edge of tot into 25 fF | 0.5 ns | 0.145 ns (slow) |
 | madstep_bias | 22.7 x 22.8 um (517 um2) | 38 fF | tail unit current against ibias | -5 to 5 % | -4.24 % (slow) |
+| madstep_biasdist | 164.5 x 69.7 um (11458 um2) | 1263 fF | copy error of each output into a channel's ibias diode, and own power | -2 to 2 %, 40 uW | +0.187 % (fast), 19.8 uW (fast) |
+| madstep_decap | 109.6 x 119.6 um (13108 um2) | 883 fF | capacitance from vdd to vss at 1 MHz | at least 75 pF | 79.98 pF (slow) |
 
 Layout choices:
 
-- Every input pair is interleaved ABBA with a dummy unit at each end, and its mirror is interleaved the same way on the same axis, with the tail units beside the pair. The bias block interleaves its copy with the ibias diode.
+- Every input pair is interleaved ABBA with a dummy unit at each end, and its mirror is interleaved the same way on the same axis, with the tail units beside the pair. The bias block interleaves its copy with the ibias diode. The bias distribution's input mirror is placed DABBAD, and its five PMOS mirror devices take two columns each, symmetric about the centre (D 4 3 2 1 0 0 1 2 3 4 D), so all five share one centroid. Each cascode is stacked on its own mirror unit.
+- The decoupling is 500 one-finger units of w=5, l=4 on a regular pitch, in pairs of rows about a gate bar on vdd, with a p-tap line between every pair.
 - Each cell has a p-tap guard ring, every n-well its own n-tap ties, and vdd and vss rails. The follower's pair sits in its own n-well on `well`.
 - The follower's twelve MIM units (two on the well, four on the tap bus, six on the output) sit in a 6 x 4 array whose end columns and free places are dummies with both plates on ref, and a metal 5 sheet on ref covers the array. The sub-string's hold capacitor is covered by a metal 5 shield on vrefl. The preamp's clamp lies between two dummy bodies on vss.
 - The strings' switch-row taps are strapped on metal 1 at every contact and joined to the guard ring. vth and the tap buses run above the switch row, clear of the gate lines.
@@ -123,6 +126,10 @@ No layout slip was found that LVS passes and that moves a row of the four new ce
 ![output stage](doc/madstep_output.png)
 
 ![bias](doc/madstep_bias.png)
+
+![bias distribution](doc/madstep_biasdist.png)
+
+![decoupling](doc/madstep_decap.png)
 
 The pictures are rendered from the GDS by `layout/render.py` (`make pictures`).
 
@@ -163,16 +170,16 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 ### Results of the array
 
-The figures come from `signoff run signoff/madstep_array.toml` of 2026-12-24 (SIGNOFF PASS), with the channel blocks and the bias distribution extracted from their drawn layouts, and the decoders and the decoupling simulated from their netlists, except the copy error, which comes from `signoff run signoff/madstep_biasdist.toml` of 2026-12-24 (SIGNOFF PASS, extracted cell). All are project rows.
+The figures come from `signoff run signoff/madstep_array.toml` of 2026-12-24 (SIGNOFF PASS), with the channel blocks, the bias distribution and the decoupling extracted from their drawn layouts and only the decoders and the TDC-input inverters simulated from their netlists, except the last two rows, which come from `signoff run signoff/madstep_biasdist.toml` of 2026-12-24 (SIGNOFF PASS, extracted cell). All are project rows. As in the channel's configuration, signoff words each row as "met on the schematic", because the decoders are not drawn. The power is 2.18 mW at slow and 3.24 mW at fast.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | Worst trip point from 25 mV after equalisation, 10 samples of four channels | 1.0 mV | 0.540 mV | tt sample 4 |
 | Pulses of an idle channel while channel 0 takes 100 fC | 0 | 0 | every corner |
-| vth movement of an idle channel while channel 0 takes 100 fC | 0.5 mV | 0.378 mV | fast |
-| Leading-edge change with all four hit, against the lone hit | 0.2 ns | 0.0019 ns | slow |
-| ToT change with all four hit, against the lone hit | 1 ns | 0.0013 ns | fast |
-| Power at tt, 27 C, bias distribution included | 4.0 mW | POWER_MW mW | tt |
+| vth movement of an idle channel while channel 0 takes 100 fC | 0.5 mV | 0.396 mV | fast |
+| Leading-edge change with all four hit, against the lone hit | 0.2 ns | 0.0013 ns | slow |
+| ToT change with all four hit, against the lone hit | 1 ns | 0.0018 ns | fast |
+| Power at tt, 27 C, bias distribution included | 4.0 mW | 2.69 mW | tt |
 | Bias distribution copy error, each output | -2 to 2 % | +0.187 % | fast |
 | Bias distribution's own power | 40 uW | 19.8 uW | fast |
 
@@ -197,22 +204,22 @@ Spread is the largest less the smallest of the four trip points, and worst the l
 
 ### Supply decoupling and crosstalk
 
-The array's vdd and vss each reach the die through 0.5 Ohm and 2 nH of package. The bench `crosstalk` (`signoff/madstep_array.toml`) feeds them from its ideal sources through that model, with the references, codes, enables and shaper sources on the outside ground. Every channel runs at the code nearest 25 mV. Channel 0 alone takes 100 fC at 0.2 us, and all four take 100 fC at 0.9 us. The corners carry no mismatch and the four channels are identical, so channel 0's lone hit stands for the lone hit of each channel.
+The array's vdd and vss each reach the die through 0.5 Ohm and 2 nH of package. The bench `crosstalk` feeds them from its ideal sources through that model, with the references, codes, enables and shaper sources on the outside ground, and the references behind the bench's own 20 Ohm. Every channel runs at the code nearest 25 mV. Channel 0 alone takes 100 fC at 0.2 us, and all four take 100 fC at 0.9 us, in one window of 1.5 us. The corners carry no mismatch and the four channels are identical, so channel 0's lone hit stands for the lone hit of each channel.
 
-Without decoupling the die holds about 7 pF of device and wiring capacitance (the rails ring at 966 MHz at tt), and the idle channels' vth moves by more than the 0.5 mV limit. The port list is fixed, so the output stages cannot have their own supply pins, and the array carries `madstep_decap` instead. We ran the bench with the decap and, in a copy of each run with the decap's devices removed, without it. Bounce is the peak-to-peak of vdd less vss at the array.
+Without decoupling the die holds about 7 pF of device and wiring capacitance (the rails ring at 966 MHz at tt), and the idle channels' vth moves by more than the 0.5 mV limit, so the array needs either decoupling or separate supply pins for the output stages. Separate pins would change the channel, whose rows were met on one supply, so the array carries `madstep_decap`. The figures that decided it come from scratch copies of the crosstalk runs at each corner (2026-12-24, channel blocks extracted, the first cut of the bias distribution from its netlist), with and without the decap's devices. Bounce is the peak-to-peak of vdd less vss at the die.
 
 | Corner | Decoupling | Bounce, channel 0 alone | Bounce, all four | Idle vth movement |
 |---|---|---|---|---|
 | tt | none | 10.8 mV | 42.3 mV | 1.09 mV |
-| tt | madstep_decap | 1.25 mV | 5.01 mV | 0.301 mV |
+| tt | 79 pF | 1.25 mV | 5.01 mV | 0.301 mV |
 | slow | none | 8.28 mV | 32.5 mV | 0.877 mV |
-| slow | madstep_decap | 1.17 mV | 4.69 mV | 0.200 mV |
+| slow | 79 pF | 1.17 mV | 4.69 mV | 0.200 mV |
 | fast | none | 14.8 mV | 58.2 mV | 1.41 mV |
-| fast | madstep_decap | 1.49 mV | 5.94 mV | 0.378 mV |
+| fast | 79 pF | 1.49 mV | 5.94 mV | 0.378 mV |
 
-The run at tt without the decap stopped at 289 ns with a timestep too small under the bench's `trtol=1`, so its figures come from the same deck with the default `trtol`. Even without decoupling no idle channel fired, and the edge and ToT rows held.
+The copy at tt without the decap stopped at 289 ns with a timestep too small under the bench's `trtol=1`, so its figures come from the same deck with the default `trtol`. Even without decoupling no idle channel fired, and the edge and ToT rows held.
 
-`madstep_decap` is five thin-oxide nfets in inversion (w=500, l=4, nf=100, gate on vdd), 10,000 um2 of gate. The bench `decap` gives 79.3, 79.1 and 79.4 pF at tt, slow and fast, and the same at 300 MHz. The kit's model is quasi-static and shows no channel resistance, so we chose L in runs at tt with the kit's NQS charge model switched on for the decap alone, at about 9,800 um2 each. A long channel damps the package ring, but every output edge passes through the same resistance, and the bounce grows.
+`madstep_decap` is five thin-oxide nfets in inversion (w=500, l=4, nf=100, gate on vdd), 10,000 um2 of gate, drawn as 500 units. The kit's model is quasi-static and shows no channel resistance, so L was chosen in scratch runs at tt with the kit's NQS charge model switched on for the decap alone, at about 9,800 um2 each. A long channel damps the package ring, but every output edge draws its charge through the same resistance, and the bounce grows.
 
 | L | Channel resistance at 300 MHz | Bounce, all four | Idle vth movement |
 |---|---|---|---|
@@ -223,21 +230,23 @@ The run at tt without the decap stopped at 289 ns with a timestep too small unde
 
 At L 4 the quasi-static model that signoff uses stands for the device within a few percent.
 
-The crosstalk rows, from `signoff sim signoff/madstep_array.toml crosstalk` at each corner (2026-12-24, channel blocks extracted, decoders, bias distribution and decap from their netlists):
+With the decoupling the package resonates near 280 MHz, above the 50 MHz where the channel's supply row stops. Scratch AC runs of the channel's supply bench to 1 GHz at tt and fast (extracted blocks, 2026-12-24) give 5.1 to 6.7 mV of threshold ripple per 10 mV at 280 MHz when referred with the input's gain at that frequency, which the preamp has rolled off, and 0.08 to 0.23 mV when referred with its gain at 1 MHz. The crosstalk bench sees the ring in the time domain. No row holds the ripple at the resonance yet, and `signoff/pending` lists it.
 
-| Corner | Code | Threshold | Idle pulses | Idle vth movement | Edge change | ToT change | ngspice time |
+The crosstalk rows at each corner, from the array run named above (channel blocks, bias distribution and decoupling extracted):
+
+| Corner | Code | Threshold | Idle pulses | Idle vth movement | Edge change | ToT change | Bounce, all four |
 |---|---|---|---|---|---|---|---|
-| tt | 22 | 25.09 mV | 0 | 0.301 mV | 0.0007 ns | 0.0004 ns | 4.3 min |
-| slow | 21 | 24.69 mV | 0 | 0.200 mV | 0.0019 ns | 0.0009 ns | 4.3 min |
-| fast | 22 | 24.53 mV | 0 | 0.378 mV | 0.0002 ns | 0.0013 ns | 3.9 min |
+| tt | 22 | 25.09 mV | 0 | 0.306 mV | 0.0005 ns | 0.0015 ns | 4.83 mV |
+| slow | 21 | 24.70 mV | 0 | 0.205 mV | 0.0013 ns | 0.0008 ns | 4.56 mV |
+| fast | 22 | 24.52 mV | 0 | 0.396 mV | 0.0006 ns | 0.0018 ns | 5.71 mV |
 
-The limits are 0 pulses, 0.5 mV, 0.2 ns and 1 ns. The three corners took 12.5 CPU minutes with the extraction. A channel's own preamp kicks its own vth by 1.2 to 2.5 mV on a 100 fC hit (slow to fast), which is not crosstalk, so the vth row holds only the channels that are not hit. The idle movement is a spike 50 to 200 ps wide. At tt and fast it comes at channel 0's rising output edge, when vss_pin jumps against the outside ground, and at slow at the input's first step. The lone hit gives a leading edge of 2.64, 3.11 and 2.37 ns and a ToT of 49.7, 49.6 and 50.0 ns at tt, slow and fast.
+The limits are 0 pulses, 0.5 mV, 0.2 ns and 1 ns. A channel's own preamp kicks its own vth by 1.2 to 2.5 mV on a 100 fC hit (slow to fast, read from the waveforms of the scratch runs above), which is not crosstalk, so the vth row holds only the channels that are not hit. The idle movement is a spike 50 to 200 ps wide. At tt and fast it comes at channel 0's rising output edge, when vss jumps against the outside ground, and at slow at the input's first step. The lone hit gives a leading edge of 2.63, 3.05 and 2.37 ns and a ToT of 49.7, 49.6 and 50.0 ns at tt, slow and fast.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one leaf block a file (cells of the sign-off), and the parents `madstep_dac`, `madstep_comparator` and `madstep_channel` that the benches include |
+| `spice/` | one leaf block a file (cells of the sign-off), and the parents `madstep_dac`, `madstep_comparator`, `madstep_channel` and `madstep_array` that the benches include |
 | `rtl/` | the control logic `madstep_ctrl` |
 | `model/` | the Verilog-A model of the channel |
 | `flow/` | the stock OpenROAD flow of the control logic, its SDC and its report |
@@ -245,7 +254,7 @@ The limits are 0 pulses, 0.5 mV, 0.2 ns and 1 ns. The three corners took 12.5 CP
 | `benches/` | plain ngspice decks, with their Python post scripts |
 | `madstep/` | shaper stimulus, raw-file reader and the measurements |
 | `tools/` | generators of the string and decoder netlists, and the gm/ID, mismatch and delay tables |
-| `signoff/` | the sign-off configurations (the channel and each drawn cell), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the channel, the array and each drawn cell), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners, run outside CI |
 | `tests/` | tests of the Python code, their inputs in `tests/cases/`, the logic's testbench in `tests/logic/`, and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, crossings, model records, plots and layout pictures |
@@ -258,6 +267,7 @@ The project needs `signoff`, the project's sign-off tool, with ngspice 45, OpenV
 make test          # the Python tests
 make layout        # unit devices from Magic, then the drawn strings in build/gds
 make signoff       # netlists, stimulus and layout, then signoff run signoff/madstep.toml
+make signoff-array # the same, then signoff run signoff/madstep_array.toml
 make model         # the Verilog-A model, compiled into build/model
 make flow          # the stock OpenROAD flow of the control logic, by hand
 make crossings     # the crossed corners, outside CI

@@ -114,7 +114,7 @@ A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The c
 
 ## Four-channel array
 
-`madstep_array` places four `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. `madstep_biasdist` copies one 10 uA reference to the four ibias pins through cascoded, self-biased mirrors (lvt PMOS for headroom at 1.62 V), and `madstep_decap`, five thin-oxide nfets of 2000 um2 at L = 4 um with the gate on vdd, puts 79 pF between vdd and vss on the die. The channels' output edges then bounce the rails by about 5 mV behind a package of 0.5 Ohm and 2 nH per rail, where the die alone would ring by 42 mV.
+`madstep_array` places four `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. `madstep_biasdist` copies one 10 uA reference to the four ibias pins through cascoded, self-biased mirrors (lvt PMOS for headroom at 1.62 V), and `madstep_decap`, five thin-oxide nfets of 2000 um2 at L = 4 um with the gate on vdd, puts 79 pF between vdd and vss on the die. Behind a package of 0.5 Ohm and 2 nH per rail, four output edges at once then bounce the rails by 4.8 mV at tt, where the die without the decoupling rang by 42 mV (scratch runs, README).
 
 ### Ports of madstep_array
 
@@ -129,7 +129,7 @@ A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The c
 | en0 to en3 | input | CMOS | low holds the channel's tot low |
 | tot0 to tot3 | output | CMOS | high while the channel's input is above its threshold and its enable is high |
 
-The ibias pin of the array sits at IBIAS_RANGE over the corners (run G), against one diode drop of about 0.7 V at a single channel's ibias pin, so the reference source needs that much room above vss.
+The ibias pin of the array sits at 0.941 V (fast) to 1.027 V (slow) over the corners (run G), against one diode drop of about 0.7 V at a single channel's ibias pin, so the reference source needs that much room above vss.
 
 ### Threshold equalisation
 
@@ -141,7 +141,7 @@ A trim holds at the global code where it was found. The share of each follower i
 
 Runs:
 
-- F: `signoff run signoff/madstep_array.toml`, 2026-12-24, channel blocks and bias distribution extracted, decoders and decoupling from their netlists.
+- F: `signoff run signoff/madstep_array.toml`, 2026-12-24. "Extracted blocks" here also covers the bias distribution and the decoupling.
 - G: `signoff run signoff/madstep_biasdist.toml`, 2026-12-24, extracted cell.
 
 | Parameter | Conditions | Limit | Value | Worst at | Source | Run |
@@ -150,11 +150,11 @@ Runs:
 | Spread of the four trip points, before equalisation | same | | 1.17 to 6.20 mV | tt sample 10 | extracted blocks | F |
 | Spread of the four trip points, after equalisation | same | | 0.37 to 1.00 mV | tt sample 4 | extracted blocks | F |
 | Pulses of an idle channel | 100 fC on channel 0, package of 0.5 Ohm and 2 nH per rail | 0 | 0 | every corner | extracted blocks | F |
-| vth movement of an idle channel | same | 0.5 mV | 0.378 mV | fast | extracted blocks | F |
-| Leading-edge change, all four hit | 100 fC on each, against the lone hit | 0.2 ns | 0.0019 ns | slow | extracted blocks | F |
-| ToT change, all four hit | same | 1 ns | 0.0013 ns | fast | extracted blocks | F |
-| Rail bounce, all four hit | vdd less vss at the die, peak to peak | | 5.94 mV | fast | extracted blocks | F |
-| Power | tt, 27 C, idle, bias distribution included | 4.0 mW | POWER_MW mW | tt | extracted blocks | F |
+| vth movement of an idle channel | same | 0.5 mV | 0.396 mV | fast | extracted blocks | F |
+| Leading-edge change, all four hit | 100 fC on each, against the lone hit | 0.2 ns | 0.0013 ns | slow | extracted blocks | F |
+| ToT change, all four hit | same | 1 ns | 0.0018 ns | fast | extracted blocks | F |
+| Rail bounce, all four hit | vdd less vss at the die, peak to peak | | 5.71 mV | fast | extracted blocks | F |
+| Power | tt, 27 C, idle, bias distribution included | 4.0 mW | 2.69 mW | tt | extracted blocks | F |
 | Bias copy error | each of the four outputs into a channel's ibias diode | -2 to 2 % | +0.187 % | fast | extracted layout | G |
 | Bias distribution power | its own branch, from vdd | 40 uW | 19.8 uW | fast | extracted layout | G |
 
