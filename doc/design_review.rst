@@ -256,7 +256,8 @@ bench or row that now covers it, or the pending key where that part comes later.
      - One 1.5 us crosstalk window a corner, a bisection on operating points with KLU for
        the trip points (about 2 minutes a sample), and a CPU budget per bench. The model
        scan of 16 codes 0.4 us apart comes with the control logic.
-     - The CI time of the landing, printed by ``.ci/run``.
+     - The CI time of the landing: ``.ci/run`` on a clean clone took 22.3 minutes on 8
+       cores (136 CPU minutes), of which the array's configuration took about 6.
    * - 24
      - The bias distribution's plain mirrors gave copy errors of -2.1 % at slow and
        +1.1 % at fast, against 2 % at every corner, since each copy's drain sits at a

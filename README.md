@@ -200,7 +200,7 @@ The bench `equalise` runs at tt over 10 fixed-seed mismatch samples, each a sign
 | 9 | 2.615 mV | 0.714 mV | 1.368 mV | 0.387 mV | 0, -2, -1, +1 |
 | 10 | 6.196 mV | 0.426 mV | 5.103 mV | 0.286 mV | -6, -2, -3, +1 |
 
-Spread is the largest less the smallest of the four trip points, and worst the largest distance from 25 mV. Over the 40 channels the trip point at code 22 lies +1.14 mV above 25 mV on average with a sigma of 1.75 mV, and after equalisation -0.01 mV with a sigma of 0.27 mV. The trims run from -6 to +2. In sample 1 the predicted trim of -3 left channel 0 at +1.00 mV, since its steps within the main segment were 0.69 mV, and two more steps brought it to +0.31 mV. A trim holds at the global code where it was found, because each follower's share of vth changes with the code.
+Each sample takes about 2 minutes of one core. Spread is the largest less the smallest of the four trip points, and worst the largest distance from 25 mV. Over the 40 channels the trip point at code 22 lies +1.14 mV above 25 mV on average with a sigma of 1.75 mV, and after equalisation -0.01 mV with a sigma of 0.27 mV. The trims run from -6 to +2. In sample 1 the predicted trim of -3 left channel 0 at +1.00 mV, since its steps within the main segment were 0.69 mV, and two more steps brought it to +0.31 mV. A trim holds at the global code where it was found, because each follower's share of vth changes with the code.
 
 ### Supply decoupling and crosstalk
 
