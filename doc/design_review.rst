@@ -7,7 +7,7 @@ reading of the landed first cut added cases 10 and 11, and building the control 
 added case 12.
 A review of the drawn strings, the model and the logic added cases 13 to 15, and a review of
 the strings for integration added cases 16 to 18. A review of the four-channel array plan
-added cases 19 to 23, and building the array added case 24.
+added cases 19 to 23, and building the array added cases 24 and 25.
 Each fault below was found with a concrete failing case. The last column names the
 bench or row that now covers it, or the pending key where that part comes later.
 
@@ -266,6 +266,18 @@ bench or row that now covers it, or the pending key where that part comes later.
      - Cascoded, self-biased mirrors with lvt PMOS. The ibias pin of the array then sits
        near 1.0 V, which the datasheet gives.
      - Row ``copy_error`` of ``signoff/madstep_biasdist.toml``, every corner.
+   * - 25
+     - A long channel in the decoupling was expected to damp the package ring. With the
+       kit's NQS charge model switched on for the decap, L 10 gave 7.02 mV of bounce with
+       all four channels hit and L 20 gave 14.3 mV and 0.521 mV of idle vth movement at
+       tt, against 5.15 mV and 0.281 mV at L 4, because every output edge draws its charge
+       through the channel resistance. The kit's quasi-static model shows no channel
+       resistance, so the signoff runs alone could not see it.
+     - Moderate
+     - L 4 (0.48 Ohm across the five devices), where the quasi-static model stands for the
+       device within a few percent.
+     - The ``crosstalk`` rows on the quasi-static model, and the scratch runs with the NQS
+       model recorded in the README and ``doc/failures.md``.
 
 Moderate points of the array review carried into the design: the array's 4.0 mW
 includes the bias distribution (row ``array_power``), and the equalise bench runs its
