@@ -40,10 +40,10 @@ Xload1 tot1 vss_pin vss_pin vdd_pin vdd_pin load1 sky130_fd_sc_hd__inv_1
 Xload2 tot2 vss_pin vss_pin vdd_pin vdd_pin load2 sky130_fd_sc_hd__inv_1
 Xload3 tot3 vss_pin vss_pin vdd_pin vdd_pin load3 sky130_fd_sc_hd__inv_1
 
-* KLU solves the four channels three times faster than the default solver. The idle vth
-* peaks for under 0.2 ns when channel 0 is hit or its output rises, and trtol=1 keeps that
-* peak within a few percent of a run with 0.05 ns steps.
-.options klu trtol=1
+* The idle vth peaks for under 0.2 ns when channel 0 is hit or its output rises, and
+* trtol=1 keeps that peak within a few percent of a run with 0.05 ns steps. The
+* configuration selects KLU, which solves the four channels three times faster.
+.options trtol=1
 
 .control
 set num_threads=1
