@@ -736,6 +736,13 @@ def dummy_plate(sheet, x, y0, y1, half, side, y_reach):
     sheet.box(MET1, side, y_reach - 0.5, x, y_reach + 0.5)
 
 
+def source_rail(sheet, y, x0, x1, strips):
+    """A metal 2 rail from ring side to ring side, with a via at both ends and on every source strip."""
+    sheet.hline(MET2, y, x0, x1, 0.3)
+    for x in (x0, x1, *strips):
+        sheet.via("via1", x, y)
+
+
 def li_tap_line(sheet, x0, x1, y):
     """An n-tap line contacted on li alone, so metal 1 crosses it freely. Its ends run into the
     ring sides at x0 and x1, and its contacts stop short of the ring's."""
@@ -796,12 +803,7 @@ def bias_distribution(units):
     sheet.box(MET1, active[0][0] + shift - 0.98, y_nc + 4.005, active[-1][0] + shift + 0.98, y_nc + 4.235)
 
     # sources, the two cascode nodes and the cascode drains
-    y_vss = y_n - 2.0
-    sheet.hline(MET2, y_vss, x_left, n_right, 0.3)
-    for x in (x_left, n_right):
-        sheet.via("via1", x, y_vss)
-    for x, role in active:
-        sheet.via("via1", x - 6.145, y_vss)
+    source_rail(sheet, y_n - 2.0, x_left, n_right, [x - 6.145 for x, role in active])
     tracks = {"A": (y_n, y_nc - 2.0, x_vgn), "B": (y_n + 2.0, y_nc + 1.0, x_vcp)}
     for role, (y_source, y_drain, x_out) in tracks.items():
         strips = [x + 6.145 for x, other in active if other == role]
@@ -858,12 +860,7 @@ def bias_distribution(units):
     li_tap_line(sheet, x_left, w_right, y_pc + 11.18)
 
     # sources on vdd, the five cascode nodes and the drains
-    y_vdd = y_p - 8.0
-    sheet.hline(MET2, y_vdd, x_left, w_right, 0.3)
-    for x in (x_left, w_right):
-        sheet.via("via1", x, y_vdd)
-    for x, device in columns:
-        sheet.via("via1", x - 6.145, y_vdd)
+    source_rail(sheet, y_p - 8.0, x_left, w_right, [x - 6.145 for x, device in columns])
     for device, name in enumerate(DIST_P_DRAINS):
         xs = [x for x, other in columns if other == device]
         y_node = y_p - 6.0 + 2.0 * device
