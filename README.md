@@ -147,7 +147,7 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 
 ## Four-channel array
 
-`madstep_array` holds four unchanged `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. One ibias input is copied to the four channels' ibias pins by `madstep_biasdist`, and `madstep_decap` (79 pF) decouples vdd from vss on the die. Each channel has its own input, code pins, enable and `tot`. The serial logic that will hold a global code and a signed trim per channel is not built yet, so the benches drive the code pins directly (`signoff/pending`).
+`madstep_array` holds four unchanged `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. One ibias input is copied to the four channels' ibias pins by `madstep_biasdist`, and `madstep_decap` (79 pF in its schematic, 80 pF extracted) decouples vdd from vss on the die. Each channel has its own input, code pins, enable and `tot`. The serial logic that will hold a global code and a signed trim per channel is not built yet, so the benches drive the code pins directly (`signoff/pending`).
 
 ```
  ibias -> biasdist -> ibias0..3 -> channel 0..3 (vrefl, vrefh, vdd, vss shared)
@@ -160,7 +160,7 @@ Each block's shortest bench was also run once at ten crossed corners outside CI 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | shared by the four channels, the bias distribution and the decoupling |
-| ibias | input | 10 uA into the pin, which sits at 0.94 to 1.03 V over the corners | reference current, copied 1:1 to each channel |
+| ibias | input | 10 uA into the pin, which sits at 0.94 to 1.03 V over the corners (bias distribution run, extracted) | reference current, copied 1:1 to each channel |
 | vrefl | input | 0.35 V | string bottom, the shaper baseline |
 | vrefh | input | 0.606 V | string top. The four main strings draw 16 uA from it |
 | in0 to in3 | input | vrefl + 8 mV/fC pulse | shaper outputs, each through its own 1 kOhm |
@@ -185,7 +185,7 @@ The figures come from `signoff run signoff/madstep_array.toml` of 2026-12-24 (SI
 
 ### Equalisation
 
-The bench `equalise` runs at tt over 10 fixed-seed mismatch samples, each a signoff run that keeps its mismatch while the codes change. Every channel starts at global code 22, the code nearest 25 mV at tt. The bench finds each channel's input trip point by bisection on operating points, predicts the trim that brings it nearest 25 mV above vrefl from the nominal 1 mV LSB, and sets that channel's code pins to the global code plus the trim. It then measures again and steps the trim one code at a time toward the target until the error changes sign, keeping the nearer code. The search resolves a trip point to about 20 uV.
+The bench `equalise` runs at tt over 10 fixed-seed mismatch samples, each a signoff run that keeps its mismatch while the codes change. Every channel starts at global code 22, the code nearest 25 mV at tt. The bench finds each channel's input trip point by bisection on operating points, predicts the trim that brings it nearest 25 mV above vrefl from the nominal 1 mV LSB, and sets that channel's code pins to the global code plus the trim. It then measures again and steps the trim one code at a time toward the target until the error changes sign, keeping the nearer code. The search resolves a trip point to about 20 uV. The table and the statistics below come from the array run named above (extracted blocks).
 
 | Sample | Spread before | Spread after | Worst before | Worst after | Trims |
 |---|---|---|---|---|---|
@@ -200,7 +200,7 @@ The bench `equalise` runs at tt over 10 fixed-seed mismatch samples, each a sign
 | 9 | 2.615 mV | 0.714 mV | 1.368 mV | 0.387 mV | 0, -2, -1, +1 |
 | 10 | 6.196 mV | 0.426 mV | 5.103 mV | 0.286 mV | -6, -2, -3, +1 |
 
-Each sample takes about 2 minutes of one core. Spread is the largest less the smallest of the four trip points, and worst the largest distance from 25 mV. Over the 40 channels the trip point at code 22 lies +1.14 mV above 25 mV on average with a sigma of 1.75 mV, and after equalisation -0.01 mV with a sigma of 0.27 mV. The trims run from -6 to +2. In sample 1 the predicted trim of -3 left channel 0 at +1.00 mV, since its steps within the main segment were 0.69 mV, and two more steps brought it to +0.31 mV. A trim holds at the global code where it was found, because each follower's share of vth changes with the code.
+Each sample takes about 2 minutes of one core (a scratch copy of sample 1). Spread is the largest less the smallest of the four trip points, and worst the largest distance from 25 mV. Over the 40 channels the trip point at code 22 lies +1.14 mV above 25 mV on average with a sigma of 1.75 mV, and after equalisation -0.01 mV with a sigma of 0.27 mV. The trims run from -6 to +2. In sample 1 the predicted trim of -3 left channel 0 at +1.00 mV, since its steps within the main segment were 0.69 mV, and two more steps brought it to +0.31 mV. A trim holds at the global code where it was found, because each follower's share of vth changes with the code.
 
 ### Supply decoupling and crosstalk
 

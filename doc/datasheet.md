@@ -114,7 +114,7 @@ A 25 mV threshold is therefore code 22 at tt and slow and code 23 at fast. The c
 
 ## Four-channel array
 
-`madstep_array` places four `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. `madstep_biasdist` copies one 10 uA reference to the four ibias pins through cascoded, self-biased mirrors (lvt PMOS for headroom at 1.62 V), and `madstep_decap`, five thin-oxide nfets of 2000 um2 at L = 4 um with the gate on vdd, puts 79 pF between vdd and vss on the die. Behind a package of 0.5 Ohm and 2 nH per rail, four output edges at once then bounce the rails by 4.8 mV at tt, where the die without the decoupling rang by 42 mV (scratch runs, README).
+`madstep_array` places four `madstep_channel` instances on shared vdd, vss, vrefl and vrefh. `madstep_biasdist` copies one 10 uA reference to the four ibias pins through cascoded, self-biased mirrors (lvt PMOS for headroom at 1.62 V), and `madstep_decap`, five thin-oxide nfets of 2000 um2 at L = 4 um with the gate on vdd, puts 79 pF between vdd and vss on the die (79.98 pF at slow on the extracted cell, `signoff run signoff/madstep_decap.toml` of 2026-12-24). Behind a package of 0.5 Ohm and 2 nH per rail, four output edges at once then bounce the rails by 4.8 mV at tt (run F, extracted blocks), where the die without the decoupling rang by 42 mV (scratch copies of the crosstalk run with the decoupling removed, extracted channel blocks, README).
 
 ### Ports of madstep_array
 
@@ -133,7 +133,7 @@ The ibias pin of the array sits at 0.941 V (fast) to 1.027 V (slow) over the cor
 
 ### Threshold equalisation
 
-A channel's threshold is its code's DAC level plus its own offset, which has a sigma of 1.75 mV at code 22 over 40 channels. Each channel's code is therefore set to a common global code plus a trim of its own, found by measuring the channel's trip point. A trim predicted from the nominal 1 mV LSB can land one code off, because within a main segment every step is 1 LSB plus or minus an eighth of the follower offset difference, so the trip point must be measured again at the trimmed code and the trim stepped one code toward the target until the error changes sign. The nearer code then lies within half a step of the target.
+A channel's threshold is its code's DAC level plus its own offset, which has a sigma of 1.75 mV at code 22 over the 40 channels of run F (extracted blocks). Each channel's code is therefore set to a common global code plus a trim of its own, found by measuring the channel's trip point. A trim predicted from the nominal 1 mV LSB can land one code off, because within a main segment every step is 1 LSB plus or minus an eighth of the follower offset difference, so the trip point must be measured again at the trimmed code and the trim stepped one code toward the target until the error changes sign. The nearer code then lies within half a step of the target.
 
 A trim holds at the global code where it was found. The share of each follower in vth changes with the code in a triangle of 16 codes, so a trim found at one threshold leaves a residual offset at another. The threshold scan must run at the working threshold, near 25 mV (code 22 at tt), where a test charge of about 3.1 fC puts the 50 % point.
 

@@ -208,3 +208,9 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 - **Failed:** the first-cut decoupling (14 nfets at L 10) gave 7.02 mV of bounce with all four channels hit and 0.368 mV of idle vth movement at tt, against 5.15 mV and 0.281 mV at L 4, in scratch runs of the crosstalk bench with the kit's NQS charge model switched on for the decap.
 - **Cause:** the channel resistance damps the package ring, but every output edge draws its charge through it (3.0 Ohm at L 10, 12 Ohm at L 20, where the idle movement reached 0.521 mV).
 - **Fix:** five nfets of w=500, l=4, nf=100 (0.48 Ohm, 79 pF).
+
+## Array configuration of kind analog
+
+- **Failed:** the first whole run of `signoff/madstep_array.toml`, of kind analog, failed every row with "has no layout yet; met on the schematic", and its two unbounded goals on the equalise spreads failed with "this run measured no figure".
+- **Cause:** kind analog requires a layout for every cell that a row's bench holds, and the channel's decoders are standard-cell netlists that are not drawn. A goal reads run-level figures, not a bench's figure over mismatch samples.
+- **Fix:** the array is judged as the channel's locked configuration judges the channel (kind models, rows on the extracted drawn cells, decoders from their netlists), the decoupling was drawn, and the goals were dropped. The spreads are printed by the bench and recorded in the README. The undrawn decoders and the array's top level are in `signoff/pending` (`array_layout`).
