@@ -75,13 +75,16 @@ while $round < 12
   end
 
   * BISECTION
-  * 11 halvings take the 45 mV bracket of round 0, and 8 the 3 mV bracket of
-  * later rounds, to about 20 uV.
+  * 11 halvings take the 45 mV bracket of round 0 to about 20 uV, 9 the 6 mV
+  * bracket of round 1 and 8 the 3 mV bracket of later rounds to about 12 uV.
   let first_low = low
   let first_high = high
   set halvings = 8
   if $round = 0
     set halvings = 11
+  end
+  if $round = 1
+    set halvings = 9
   end
   set halving = 0
   while $halving < $halvings
@@ -173,8 +176,15 @@ while $round < 12
   if $pending = 0
     break
   end
-  let low = trip - 0.0015
-  let high = trip + 0.0015
+
+  * A trim of several codes can land (b-a)/8 per code off its prediction, up
+  * to 2 mV for six codes, so round 1 gets the wider bracket.
+  let reach = 0.0015
+  if $round = 0
+    let reach = 0.003
+  end
+  let low = trip - reach
+  let high = trip + reach
   let next = $round + 1
   set round = $&next
 end

@@ -195,7 +195,7 @@ Each entry gives what failed, its cause and its fix. Figures are from the schema
 
 - **Failed:** the first `equalise` bench found the trip points with DC sweeps of the common input (1,200 points at 0.05 mV). One mismatch sample took 13 minutes on the schematic netlists, and 7 minutes on the extracted array with a bisection on Sparse.
 - **Cause:** near a trip point every sweep point takes 45 to 60 Newton iterations, since the comparator chain is in its high-gain region, and on the extracted array (20,000 equations) Sparse reorders the matrix at every operating point, which took half of each point's time.
-- **Fix:** a bisection on operating points that halves the brackets of all four channels at once (11 halvings over 45 mV at the global code, 8 over 3 mV after), the KLU solver for the array configuration, and gmin stepping from the start (`option noopiter`), since plain Newton fails there first. A sample now takes about 2 minutes, with the same trims and trip points within 12 uV.
+- **Fix:** a bisection on operating points that halves the brackets of all four channels at once (11 halvings over 45 mV at the global code, 9 over 6 mV after the predicted trim, 8 over 3 mV for each further step), the KLU solver for the array configuration, and gmin stepping from the start (`option noopiter`), since plain Newton fails there first. A sample now takes about 2 minutes, with the same trims and trip points within 12 uV.
 
 ## Crosstalk bench past the time-out
 
