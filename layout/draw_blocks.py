@@ -24,15 +24,6 @@ def load_units(folder):
     return units
 
 
-# PLACEMENT
-def place_mirrored(sheet, unit, x, y):
-    sheet.cell.add(gdstk.Reference(sheet.units[unit], (x, y), x_reflection=True))
-
-
-def place_turned(sheet, unit, x, y):
-    sheet.cell.add(gdstk.Reference(sheet.units[unit], (x, y), rotation=math.pi / 2))
-
-
 # FOLLOWER OTA
 UNITS += ["ota_pair", "ota_tail", "ota_mirror", "ota_res", "mim"]
 
@@ -51,13 +42,6 @@ OTA_TOP = 150.0
 OTA_RIGHT = 181.56
 OTA_RPM = (86, 20)  # poly resistor implant
 
-
-def ota_stack(sheet, x, y, bottom, top):
-    """Cuts from metal BOTTOM up to metal TOP at one point."""
-    for level in range(bottom, top):
-        sheet.via(f"via{level}", x, y)
-        if level > bottom and level == 3:
-            sheet.square(MET3, x, y, 0.25)  # a bare via2 and via3 landing is under the metal 3 area rule
 
 
 def ota_dummy(sheet, x, y, reach, mirror):
@@ -148,7 +132,7 @@ def follower_ota(units):
 
     # d1 and out down from the pair
     x_d1 = mirror_x[1] - 1.145
-    ota_stack(sheet, x_d1, y_gate, 1, 3)
+    sheet.stack(x_d1, y_gate, 1, 3)
     sheet.via("via2", x_d1, y_d1)
     sheet.vline(MET3, x_d1, y_gate, y_d1, 0.4)
     x_out = mirror_x[2] - 2.2
@@ -203,13 +187,13 @@ def follower_ota(units):
     sheet.vline(MET4, channels["out_left"], gap - 0.3, y_mirror + 2.2, 0.4)
     sheet.vline(MET4, channels["out_right"], gap - 0.3, y_mirror + 2.2, 0.4)
     for name in ("out_left", "out_right"):
-        ota_stack(sheet, channels[name], y_mirror + 2.0, 2, 4)
+        sheet.stack(channels[name], y_mirror + 2.0, 2, 4)
     sheet.vline(MET4, channels["inp"], gap - 0.3, y_pair + OTA_PAD + 0.2, 0.4)
     sheet.via("via3", channels["inp"], y_pair + OTA_PAD)
     sheet.vline(MET4, channels["tail"], rows[1] - 5.0, y_tail + 0.2, 0.4)
-    ota_stack(sheet, channels["tail"], y_tail, 2, 4)
+    sheet.stack(channels["tail"], y_tail, 2, 4)
     sheet.vline(MET4, channels["well"], gap - 0.3, y_pair - 11.3, 0.4)
-    ota_stack(sheet, channels["well"], y_pair - 11.5, 1, 4)
+    sheet.stack(channels["well"], y_pair - 11.5, 1, 4)
     sheet.hline(MET2, y_mirror + 2.0, channels["out_left"] - 0.3, OTA_RIGHT, 0.5)
     sheet.pin(MET2, "out", OTA_RIGHT - 1.0, y_mirror + 1.75, OTA_RIGHT, y_mirror + 2.25)
 
@@ -237,7 +221,7 @@ def follower_ota(units):
     # the end units see the same neighbours in etch.
     res_y = [OTA_RES_Y + index * OTA_RES_PITCH for index in range(12)]
     for y in res_y:
-        place_turned(sheet, "ota_res", OTA_RES_X, y)
+        sheet.place_turned("ota_res", OTA_RES_X, y)
     sheet.box(OTA_RPM, OTA_RES_X - 27.28, res_y[0] - 0.635, OTA_RES_X + 27.28, res_y[-1] + 0.635)
     for y in (res_y[0], res_y[-1]):
         sheet.box(MET1, 0.6, y - 0.15, OTA_RES_X + 27.05, y + 0.15)
@@ -249,9 +233,9 @@ def follower_ota(units):
     sheet.via("via1", res_end, res_y[10])
     sheet.vline(MET2, res_end, res_y[10], y_pair - 11.5, 0.3)
     sheet.via("via1", res_end, y_pair - 11.5)
-    ota_stack(sheet, res_end, res_y[1], 1, 4)
+    sheet.stack(res_end, res_y[1], 1, 4)
     sheet.vline(MET4, res_end, res_y[1] - 0.2, OTA_TOP - 0.5, 0.4)
-    ota_stack(sheet, res_end, OTA_TOP - 0.5, 1, 4)
+    sheet.stack(res_end, OTA_TOP - 0.5, 1, 4)
 
     # SUPPLIES AND OUTER RING
     sheet.ring(0.6, 0.6, OTA_RIGHT - 0.6, OTA_TOP - 2.5, PSDM)
@@ -313,7 +297,7 @@ class Row:
         finger = self.finger
         for device, x in self.units:
             if device in mirrored:
-                place_mirrored(sheet, unit, x, y + finger.low + finger.high)
+                sheet.place_mirrored(unit, x, y + finger.low + finger.high)
             else:
                 sheet.place(unit, x, y)
         edge = self.units[-1][1] + finger.strip + 0.27
@@ -381,7 +365,7 @@ def preamp(units):
     # The clamp lies between two dummy bodies held on vss, so that its edges see the same
     # neighbours in etch on both sides.
     for index in (-1, 0, 1):
-        place_turned(sheet, "preamp_clamp", 0.0, Y_CLAMP + index * CLAMP_PITCH)
+        sheet.place_turned("preamp_clamp", 0.0, Y_CLAMP + index * CLAMP_PITCH)
     for index in (-1, 1):
         for side in (-1, 1):
             sheet.box(MET1, side * 25.415, Y_CLAMP + index * CLAMP_PITCH - 0.655,
@@ -526,10 +510,6 @@ def pfet_over(sheet, unit, x, width, bottom):
     sheet.place(unit, x, bottom - 0.18 + width / 2)
 
 
-def strip(sheet, x, y0, y1):
-    """A source or drain strip of a 0.15 um unit carried on to y1."""
-    sheet.box(MET1, x - 0.115, y0, x + 0.115, y1)
-
 
 def output_stage(units):
     sheet = Sheet("madstep_output", units)
@@ -561,8 +541,8 @@ def output_stage(units):
     # sources to the rings, left strip of every column
     for x, (nfet, n_width, pfet, p_width) in zip(xs, columns):
         if x != gate_x2:
-            strip(sheet, x - 0.22, n_ring_bottom, -n_width)
-        strip(sheet, x - 0.22, bottom + p_width, p_ring_top)
+            sheet.strip(x - 0.22, n_ring_bottom, -n_width)
+        sheet.strip(x - 0.22, bottom + p_width, p_ring_top)
 
     # GATES
     # Each column takes its gate on a metal 2 line left of it, since both rings cross
@@ -831,9 +811,9 @@ def bias_distribution(units):
     # RESISTORS
     # R0 and R1 only set the cascodes' headroom, so they are neither matched nor given dummies.
     for x, y in ((x_vgn + DIST_HEAD, DIST_Y_R0), (x_vcp + DIST_HEAD, DIST_Y_R1)):
-        place_turned(sheet, "biasdist_res", x, y)
+        sheet.place_turned("biasdist_res", x, y)
         for end in (-DIST_HEAD, DIST_HEAD):
-            ota_stack(sheet, x + end, y, 1, 3)
+            sheet.stack(x + end, y, 1, 3)
     sheet.vline(MET3, x_vgn, y_gate - 0.2, tracks["A"][1] + 0.2, 0.4)
     sheet.vline(MET3, x_ib, DIST_Y_R0 - 0.2, y_ibias + 0.2, 0.4)
 
@@ -878,8 +858,8 @@ def bias_distribution(units):
 
     # vcp and vbp up from R1 to the gate lines
     y_vcp_gate, y_vbp_gate = y_pc - 10.14, y_p + 10.14
-    ota_stack(sheet, x_vcp, y_vcp_gate, 1, 3)
-    ota_stack(sheet, x_vbp, y_vbp_gate, 1, 3)
+    sheet.stack(x_vcp, y_vcp_gate, 1, 3)
+    sheet.stack(x_vbp, y_vbp_gate, 1, 3)
     sheet.vline(MET3, x_vcp, DIST_Y_R1 - 0.2, y_vcp_gate + 0.2, 0.4)
     sheet.vline(MET3, x_vbp, DIST_Y_R1 - 0.2, y_vbp_gate + 0.2, 0.4)
 
@@ -952,7 +932,7 @@ def decoupling(units):
         bottom, top = y + DECAP_LOW, y + 2 * DECAP_CONTACT - DECAP_LOW
         for x in xs:
             sheet.place("decap", x, y)
-            place_mirrored(sheet, "decap", x, y + 2 * DECAP_CONTACT)
+            sheet.place_mirrored("decap", x, y + 2 * DECAP_CONTACT)
         sheet.box(NSDM, xs[0] - 2.415, bottom - 0.125, xs[-1] + 2.415, top + 0.125)  # bridges the gap over the gate contacts
         sheet.hline(MET1, y + DECAP_CONTACT, xs[0] - 1.98, xs[-1] + 1.98, 0.23)  # gate bar on vdd
         for x in strips:
@@ -972,8 +952,8 @@ def decoupling(units):
     vdd_y = ring_top + 1.0
     for x in xs[::DECAP_RISER_EVERY]:
         for y in rows:
-            ota_stack(sheet, x, y + DECAP_CONTACT, 1, 3)
-        ota_stack(sheet, x, vdd_y, 1, 3)
+            sheet.stack(x, y + DECAP_CONTACT, 1, 3)
+        sheet.stack(x, vdd_y, 1, 3)
         sheet.vline(MET3, x, rows[0] + DECAP_CONTACT - 0.5, vdd_y + 0.5, 1.0)
     for x in strips[DECAP_RISER_EVERY // 2::DECAP_RISER_EVERY]:
         for y in taps:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -69,12 +70,29 @@ class Sheet:
     def place(self, unit, x, y):
         self.cell.add(gdstk.Reference(self.units[unit], (x, y)))
 
+    def place_mirrored(self, unit, x, y):
+        self.cell.add(gdstk.Reference(self.units[unit], (x, y), x_reflection=True))
+
+    def place_turned(self, unit, x, y):
+        self.cell.add(gdstk.Reference(self.units[unit], (x, y), rotation=math.pi / 2))
+
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
     def via(self, stack, x, y):
         for layer, half in VIAS[stack]:
             self.square(layer, x, y, half)
+
+    def stack(self, x, y, bottom, top):
+        """Cuts from metal BOTTOM up to metal TOP at one point."""
+        for level in range(bottom, top):
+            self.via(f"via{level}", x, y)
+            if level > bottom and level == 3:
+                self.square(MET3, x, y, 0.25)  # a bare via2 and via3 landing is under the metal 3 area rule
+
+    def strip(self, x, y0, y1):
+        """A source or drain strip of a 0.15 um unit carried on to y1."""
+        self.box(MET1, x - 0.115, y0, x + 0.115, y1)
 
     def vline(self, layer, x, y0, y1, width):
         self.box(layer, x - width / 2, y0, x + width / 2, y1)
