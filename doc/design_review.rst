@@ -302,6 +302,12 @@ bench or row that now covers it, or the pending key where that part comes later.
      - A coarse result counts only inside its own sweep, and the wider sweep follows
        otherwise.
      - The ``model`` bench at every corner, and ``make model-samples`` outside CI.
+   * - 28
+     - The documents presented ``pulse_step`` as the smallest firing pulse, DC-trip trims as
+       scan trims, and the 2 us wait as holding from power-up.
+     - Minor
+     - Those rows and sentences state their conditions.
+     - Wording alone; no bench.
 
 Moderate points of the array review carried into the design: the array's 4.0 mW
 includes the bias distribution (row ``array_power``), and the equalise bench runs its

@@ -48,7 +48,7 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-24 (SI
 | Follower phase margin | 60 degrees | 79.6 degrees | fast | extracted blocks | met |
 | Tail headroom at code 255 (project row) | 100 mV | 152 mV | slow | extracted blocks | met |
 | Decoder errors over 256 codes (project row) | 0 | 0 | every corner | schematic decoders | met |
-| Pulse threshold rise from code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.535 mV | fast | extracted blocks | met |
+| Rise of vth where a pulse peaking 20 mV over it crosses it, code 231 to 232 (project row) | 0.5 to 1.5 mV | 0.535 mV | fast | extracted blocks | met |
 | Delay of a shaper pulse from the baseline, codes 231, 232, 252 (project row) | 6 ns | 4.05 ns | slow | extracted blocks | met |
 | Threshold ripple for 10 mV on vdd or vss at 1, 10, 50 MHz, codes 128 and 132 (project row) | 1 mV | 0.922 mV | fast | extracted blocks | met |
 | Model against transistors, codes 32, 128, 224 | 1 mV | 0.199 mV | fast | model and extracted blocks | met |
@@ -58,6 +58,8 @@ The figures below come from `signoff run signoff/madstep.toml` of 2026-12-24 (SI
 | Routing and electrical violations of the logic | 0 | 0 | | routed logic | met |
 | Setup slack at ss and ff with a 5 % derate | 0 ns | 5.709 ns | slow | routed logic | met |
 | Hold slack at ss and ff with a 5 % derate | 0 ns | 0.119 ns | fast | routed logic | met |
+
+The smallest pulse that fires rises by less than 0.5 mV from code 231 to 232 at fast and sf, failing this band, and by more than 1.5 mV from 232 to 233 there, because the preamp's kick on vth is larger one sub-string node away from a follower.
 
 The ToT rows run at the code whose threshold lies nearest 25 mV, which the tot bench finds by operating points: code 22 at tt (24.9 mV) and slow (25.5 mV), and code 23 at fast (25.2 mV).
 
@@ -180,7 +182,7 @@ A frame is 16 bits, sent MSB first while csn is low and sampled on rising sclk e
 | | | 6:5 | 0 | read as 0 |
 | | | 4:0 | 0 | trim, two's complement, -16 to +15 |
 
-Other addresses read as 0 and ignore writes. A channel's code is the global code plus its trim, held within 0 to 255, and changes only when csn rises. The software waits 2 us after a write before it injects or relies on the new threshold, since settling to 0.5 LSB takes up to 1.43 us at slow (`settle`, extracted blocks).
+Other addresses read as 0 and ignore writes. A channel's code is the global code plus its trim, held within 0 to 255, and changes only when csn rises. The software waits 2 us after a write before it injects or relies on the new threshold, since settling to 0.5 LSB takes up to 1.43 us at slow (`settle`, extracted blocks). The 2 us wait holds once the supply has been up for some time. After power-up the threshold settles later, because the follower pair's well charges through its 500 kOhm.
 
 | Port of madstep_array_ctrl | Direction | Function |
 |---|---|---|
@@ -209,7 +211,7 @@ The figures come from `signoff run signoff/madstep_array.toml -j 6` of 2026-12-2
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Worst trip point from 25 mV after equalisation, 10 samples of four channels | 1.0 mV | 0.540 mV | tt sample 4 |
+| Worst trip point from 25 mV after equalisation, 10 samples of four channels, trims from DC trip points found by bisection, not by the threshold scan. The threshold scan leaves more, as the scan rows below show. | 1.0 mV | 0.540 mV | tt sample 4 |
 | Pulses of an idle channel while channel 0 takes 100 fC | 0 | 0 | every corner |
 | vth movement of an idle channel while channel 0 takes 100 fC | 0.5 mV | 0.396 mV | fast |
 | Leading-edge change with all four hit, against the lone hit | 0.2 ns | 0.0013 ns | slow |

@@ -36,7 +36,7 @@ The decoders contain no kit resistor or capacitor and no biased device, so the p
 ## Results
 
 The figures come from `signoff run crossings/crossings.toml`, run on 2026-12-23 with every analog leaf block extracted from its drawn layout and the followers' 4 pF bus filter and 6 pF load. Only the decoders and the load inverter are simulated from their SPICE netlists. The run ended with SIGNOFF FAIL after 983 s of simulation, because two rows were missed at one crossing each:
-- pulse_step of 0.493 mV at sf (limit 0.5 to 1.5 mV). The extracted preamp couples its tail to vth by 10 fF, mostly along the gate fingers of the threshold-side devices, so a pulse kicks vth harder at code 231, where vth sits 22 kOhm from a follower, than at code 232, where it sits on the follower. A scratch run at sf without that coupling gave 0.631 mV.
+- pulse_step, the rise from code 231 to 232 of vth where a pulse peaking 20 mV over it crosses it, of 0.493 mV at sf (limit 0.5 to 1.5 mV). The extracted preamp couples its tail to vth by 10 fF, mostly along the gate fingers of the threshold-side devices, so a pulse kicks vth harder at code 231, where vth sits 22 kOhm from a follower, than at code 232, where it sits on the follower. A scratch run at sf without that coupling gave 0.631 mV.
 - supply_ripple of 1.044 mV at ff_1v62_85c (limit 1 mV), for vss at 50 MHz and code 132, the case that also limits the fast CI corner (0.922 mV).
 
 Both stay listed in `signoff/pending` until they are mended. A hold capacitor of four units met both in scratch runs, but settled in 2.094 us at the slow CI corner, over the 2 us limit, so it was not kept (`doc/failures.md`). Every other row holds at every crossing. The tot bench ran at the code whose threshold lies nearest 25 mV at each corner.

@@ -1,6 +1,6 @@
 # madstep datasheet
 
-madstep is the discriminator of one drift-tube readout channel, in SKY130 at 1.8 V. It compares the shaper output with a programmable threshold and gives a time-over-threshold pulse, `tot`, whose rising edge carries the arrival time and whose width carries the charge. The threshold comes from an 8-bit two-stage resistor-string DAC whose bottom is the shaper baseline, so code N sets a threshold close to N mV above the baseline.
+madstep is the discriminator of one drift-tube readout channel, in SKY130 at 1.8 V. It compares the shaper output with a programmable threshold and gives a time-over-threshold pulse, `tot`, whose rising edge carries the arrival time and whose width carries the charge. The threshold comes from an 8-bit two-stage resistor-string DAC whose bottom is the shaper baseline, so code N sets a threshold close to N mV above the baseline. The threshold that a shaper pulse meets lies above this DC threshold, by an amount that grows with the code.
 
 ## Design
 
@@ -51,7 +51,7 @@ The threshold code is held by `madstep_ctrl`, a small standard-cell block in sky
 | tap_en[32:0], tap_en_n[32:0] | output | tap enables of the stored code and their complements |
 | sub_en[8:0], sub_en_n[8:0] | output | sub-string node enables and their complements |
 
-Reset sets code 255 with en low, so the channel wakes up masked and its threshold at the top of the range until the first load. The decoded outputs follow the same leap-frog rule as the channel's own decoders (`madstep_decode_main` and `madstep_decode_sub`). Each is checked against a table of its own, written from that rule: the RTL against `tests/logic/reference.py` in the logic testbench, and the SPICE decoders against the expected outputs in `benches/post_decode.py`.
+Reset sets code 255 with en low, so the channel wakes up masked and its threshold at the top of the range until the first load. After power-up the threshold settles later than after a write (section madstep_array_ctrl). The decoded outputs follow the same leap-frog rule as the channel's own decoders (`madstep_decode_main` and `madstep_decode_sub`). Each is checked against a table of its own, written from that rule: the RTL against `tests/logic/reference.py` in the logic testbench, and the SPICE decoders against the expected outputs in `benches/post_decode.py`.
 
 ### madstep_array_ctrl
 
@@ -76,7 +76,7 @@ A frame is 16 bits, sent MSB first while csn is low. Bit 15 selects a read (1) o
 | | | 6:5 | 0 | read as 0 |
 | | | 4:0 | 0 | trim, two's complement, -16 to +15 LSB |
 
-Other addresses read as 0 and ignore writes. Each channel's code is the global code plus its trim, held within 0 to 255, and it changes only when csn rises, so a channel never sees a half-written code. Reset sets the global code to 255 and every enable low, so the channels wake up masked at the top of the range. After a write that changes a code, the software must wait 2 us before it relies on the new threshold (settling to 0.5 LSB takes at most 1.43 us at slow, run A, extracted blocks).
+Other addresses read as 0 and ignore writes. Each channel's code is the global code plus its trim, held within 0 to 255, and it changes only when csn rises, so a channel never sees a half-written code. Reset sets the global code to 255 and every enable low, so the channels wake up masked at the top of the range. After a write that changes a code, the software must wait 2 us before it relies on the new threshold (settling to 0.5 LSB takes at most 1.43 us at slow, run A, extracted blocks). The 2 us wait holds once the supply has been up for some time. After power-up the threshold settles later, because the follower pair's well charges through its 500 kOhm.
 
 ## Electrical characteristics
 
@@ -104,7 +104,7 @@ Runs:
 | Power | tt, 27 C, idle | 1.0 mW | 0.664 mW | tt | extracted blocks | A |
 | Follower phase margin | real load | 60 degrees | 79.6 degrees | fast | extracted blocks | A |
 | Tail headroom | code 255, 20 mV over the threshold | 100 mV | 152 mV | slow | extracted blocks | A |
-| Threshold rise met by a pulse | code 231 to 232 | 0.5 to 1.5 mV | 0.535 mV | fast | extracted blocks | A |
+| Rise of vth at a pulse's crossing | code 231 to 232, vth where a pulse peaking 20 mV over it crosses it | 0.5 to 1.5 mV | 0.535 mV | fast | extracted blocks | A |
 | Threshold ripple, input-referred | 10 mV on vdd or vss at 1, 10 and 50 MHz, codes 128 and 132 | 1 mV | 0.922 mV | fast | extracted blocks | A |
 | Main string tap error | every tap | 0.1 LSB | 0.002 LSB | slow | extracted layout | C |
 | Sub-string node error | every node | 0.1 LSB | 0.001 LSB | tt | extracted layout | C |
@@ -122,6 +122,8 @@ Runs:
 | Routing and electrical violations | sky130hd stock flow | 0 | 0 | | routed logic | D |
 | Setup slack | 50 MHz, ss and ff with a 5 % derate | 0 ns | 5.709 ns | slow | routed logic | D |
 | Hold slack | 50 MHz, ss and ff with a 5 % derate | 0 ns | 0.139 ns | fast | routed logic | D |
+
+The smallest pulse that fires rises by less than 0.5 mV from code 231 to 232 at fast and sf, failing this band, and by more than 1.5 mV from 232 to 233 there, because the preamp's kick on vth is larger one sub-string node away from a follower.
 
 The 3 ns delay stretch goal was met (2.78 ns at slow) with the preamp from its schematic, and is missed since the preamp is drawn, because of its wiring on the first-stage node, the tail and the output (`doc/failures.md`, `signoff/pending`).
 
@@ -175,7 +177,7 @@ Runs:
 
 | Parameter | Conditions | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|---|
-| Trip point from 25 mV after equalisation | tt, 10 samples of four channels, global code 22 | 1.0 mV | 0.540 mV | tt sample 4 | extracted blocks | F |
+| Trip point from 25 mV after equalisation | tt, 10 samples of four channels, global code 22, trims from DC trip points found by bisection, not by the threshold scan. The threshold scan leaves more, as the scan rows below show. | 1.0 mV | 0.540 mV | tt sample 4 | extracted blocks | F |
 | Spread of the four trip points, before equalisation | same | | 1.17 to 6.20 mV | tt sample 10 | extracted blocks | F |
 | Spread of the four trip points, after equalisation | same | | 0.37 to 1.00 mV | tt sample 4 | extracted blocks | F |
 | Spread of the four 50 % points, model scan | tt, 3.125 fC, 100 injections a code, 5 mV rms noise, two samples | | 1.18 to 2.99 mV before, 0.59 to 1.38 mV after | tt sample 2 | model | H |
